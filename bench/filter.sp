@@ -1,0 +1,36 @@
+* filter: demodulator low-pass corner in each chop state
+.include cir/demod.spice
+.include cir/comparator.spice
+
+vdd vdd 0 {vdd}
+
+* DDA output stand-in at 0.55 V, closed-loop source impedance
+vop srcp 0 dc 0.55 ac 0.5
+von srcn 0 dc 0.55 ac -0.5
+rop srcp out_p 100
+ron srcn out_n 100
+
+* chop through a kit buffer
+vchop chop_in 0 dc 0
+xchop chop chop_in vdd 0 sg13g2_buf_2
+
+xdemod out_p out_n chop lp_p lp_n vdd 0 demod
+vclk cmp_clk 0 dc 0
+xcmp lp_p lp_n cmp_clk cmp vdd 0 comparator
+
+.control
+set wr_singlescale
+let level = 0
+foreach state 0 1
+  if $state = 1
+    alter vchop dc = 1.0
+  end
+  ac dec 40 100 10meg
+  let gain = mag(v(lp_p, lp_n))
+  let flat = gain[0]
+  meas ac fc when gain = flat/sqrt(2) fall=1
+  let fc_khz = fc / 1e3
+  echo "fc_khz = $&fc_khz"
+end
+.endc
+.end

@@ -1,0 +1,20 @@
+* wholechannel: the channel from a supply ramp, with the logic under d_cosim
+* rst_n is released at 0.25 us, so frame k starts at 0.5 us + k x 8 us. The search
+* stands at frame 17 (136.5 us) and the residual is read over frames 18 and 19.
+* The reference step comes at 161 us, inside frame 20.
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+iib 0 ibias 10u
+rib ibias 0 10meg
+
+xclk clk car_p car_n vdd 0 clocks
+vrn rst_n 0 pwl(0 0 0.25u 0 0.255u 1.2)
+vstp stp 0 pwl(0 0 161u 0 161.1u 1)
+
+xsense car_p car_n sp sn stp 0 sensor imbalance={imbalance} step=0.4 leak=1p
+
+xlogic clk car_p rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5
++ search rst_sense cmp_clk done vdd 0 ctrl_logic
+
+x1 vdd 0 ibias sp sn car_p rst_sense cmp_clk search
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp out_p out_n lp_p lp_n vrst kadsense

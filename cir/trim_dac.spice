@@ -1,0 +1,133 @@
+* trim_dac: 6-bit current-steering trim DAC, commutated by chop
+* Offset binary: code 0 is -FS, code 63 is +FS on dac_p - dac_n while chop is high.
+* Unit source 50 nA, bit k has 2^(k+1) units, one code step is 4 units x rload.
+* Full scale = (126/40) x vref x rload / rref, with rload two unit segments in parallel
+* and rref 23 in series (about +-49.5 mV), so the span follows vref and the rppd ratio.
+* vref is the Vgs of a long NMOS fed by 1 uA from nbias, near its zero-TC density.
+* PMOS sources inject half the DAC current into each output so that the outputs
+* stay at vcmi; their mismatch and 1/f noise stay at dc and are not commutated.
+.subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 search chop dac_p dac_n vcmi nbias vdd vss
+
+* control complements, kit cells
+xic1 chb chop vdd vss sg13g2_inv_1 $ chop complement
+xic2 chd chb vdd vss sg13g2_inv_1 $ chop rebuffered, matched delay
+xit0a t0b trim0 vdd vss sg13g2_inv_1 $ bit 0 complement
+xit0b t0d t0b vdd vss sg13g2_inv_1 $ bit 0 rebuffered
+xit1a t1b trim1 vdd vss sg13g2_inv_1 $ bit 1 complement
+xit1b t1d t1b vdd vss sg13g2_inv_1 $ bit 1 rebuffered
+xit2a t2b trim2 vdd vss sg13g2_inv_1 $ bit 2 complement
+xit2b t2d t2b vdd vss sg13g2_inv_1 $ bit 2 rebuffered
+xit3a t3b trim3 vdd vss sg13g2_inv_1 $ bit 3 complement
+xit3b t3d t3b vdd vss sg13g2_inv_1 $ bit 3 rebuffered
+xit4a t4b trim4 vdd vss sg13g2_inv_1 $ bit 4 complement
+xit4b t4d t4b vdd vss sg13g2_inv_1 $ bit 4 rebuffered
+xit5a t5b trim5 vdd vss sg13g2_inv_1 $ bit 5 complement
+xit5b t5d t5b vdd vss sg13g2_inv_1 $ bit 5 rebuffered
+xisa srb search vdd vss sg13g2_inv_1 $ search complement
+xisb srd srb vdd vss sg13g2_inv_1 $ search rebuffered
+
+* vref: long NMOS diode at 1 uA
+* ten nbias-sized devices in series make 1 uA; a single narrow device does not track
+xmb00 pa nbias pb1 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 1
+xmb01 pb1 nbias pb2 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 2
+xmb02 pb2 nbias pb3 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 3
+xmb03 pb3 nbias pb4 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 4
+xmb04 pb4 nbias pb5 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 5
+xmb05 pb5 nbias pb6 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 6
+xmb06 pb6 nbias pb7 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 7
+xmb07 pb7 nbias pb8 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 8
+xmb08 pb8 nbias pb9 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 9
+xmb09 pb9 nbias vss vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 10
+xmb1 pa pa vdd vdd sg13_lv_pmos w=1u l=4u $ 1 uA diode
+xmb2 vr pa vdd vdd sg13_lv_pmos w=1u l=4u $ 1 uA into vref diode
+xmvr vr vr vss vss sg13_lv_nmos w=0.3u l=15u $ near zero-TC density
+
+* OTA forcing vref across rref
+xmot tl nbias vss vss sg13_lv_nmos w=0.2u l=2u $ 1 uA tail
+xmo1 oa rb tl vss sg13_lv_nmos w=2u l=2u $ pair, feedback side
+xmo2 og vr tl vss sg13_lv_nmos w=2u l=2u $ pair, vref side
+xmo3 oa oa vdd vdd sg13_lv_pmos w=1u l=2u $ mirror load diode
+xmo4 og oa vdd vdd sg13_lv_pmos w=1u l=2u $ mirror load
+xmrr rb og vdd vdd sg13_lv_pmos w=20u l=5u $ 2 uA into rref, low Vsg for OTA headroom
+xccm og cz cap_cmim w=18u l=18u $ Miller compensation
+xrcz cz rb vss rppd w=0.5u l=60u $ nulling resistor
+xrr0 rb rr1 vss rppd w=0.5u l=27u $ rref segment 1, load unit
+xrr1 rr1 rr2 vss rppd w=0.5u l=27u $ rref segment 2, load unit
+xrr2 rr2 rr3 vss rppd w=0.5u l=27u $ rref segment 3, load unit
+xrr3 rr3 rr4 vss rppd w=0.5u l=27u $ rref segment 4, load unit
+xrr4 rr4 rr5 vss rppd w=0.5u l=27u $ rref segment 5, load unit
+xrr5 rr5 rr6 vss rppd w=0.5u l=27u $ rref segment 6, load unit
+xrr6 rr6 rr7 vss rppd w=0.5u l=27u $ rref segment 7, load unit
+xrr7 rr7 rr8 vss rppd w=0.5u l=27u $ rref segment 8, load unit
+xrr8 rr8 rr9 vss rppd w=0.5u l=27u $ rref segment 9, load unit
+xrr9 rr9 rr10 vss rppd w=0.5u l=27u $ rref segment 10, load unit
+xrr10 rr10 rr11 vss rppd w=0.5u l=27u $ rref segment 11, load unit
+xrr11 rr11 rr12 vss rppd w=0.5u l=27u $ rref segment 12, load unit
+xrr12 rr12 rr13 vss rppd w=0.5u l=27u $ rref segment 13, load unit
+xrr13 rr13 rr14 vss rppd w=0.5u l=27u $ rref segment 14, load unit
+xrr14 rr14 rr15 vss rppd w=0.5u l=27u $ rref segment 15, load unit
+xrr15 rr15 rr16 vss rppd w=0.5u l=27u $ rref segment 16, load unit
+xrr16 rr16 rr17 vss rppd w=0.5u l=27u $ rref segment 17, load unit
+xrr17 rr17 rr18 vss rppd w=0.5u l=27u $ rref segment 18, load unit
+xrr18 rr18 rr19 vss rppd w=0.5u l=27u $ rref segment 19, load unit
+xrr19 rr19 rr20 vss rppd w=0.5u l=27u $ rref segment 20, load unit
+xrr20 rr20 rr21 vss rppd w=0.5u l=27u $ rref segment 21, load unit
+xrr21 rr21 rr22 vss rppd w=0.5u l=27u $ rref segment 22, load unit
+xrr22 rr22 vss vss rppd w=0.5u l=27u $ rref segment 23, load unit
+
+* NMOS reference diode, gates filtered
+xrfo og ogf vss rppd w=0.5u l=400u $ gate filter, 200 kOhm
+xcfo vdd ogf cap_cmim w=26u l=26u $ gate filter, 1 pF
+xmpf ngd ogf vdd vdd sg13_lv_pmos w=20u l=5u $ copy of rref current
+xmnd ngd ngd vss vss sg13_lv_nmos w=6u l=40u ng=40 $ 40 units, DAC reference
+xrfn ngd ngf vss rppd w=0.5u l=400u $ gate filter, 200 kOhm
+xcfn ngf vss cap_cmim w=26u l=26u $ gate filter, 1 pF
+
+* PMOS bias for the common-mode sources
+xmnc pcd ngf vss vss sg13_lv_nmos w=6u l=40u ng=40 $ 40 units, 2 uA
+xmpd pcd pcd vdd vdd sg13_lv_pmos w=12u l=20u ng=40 $ 40 PMOS units
+xrfp pcd pgf vss rppd w=0.5u l=400u $ gate filter, 200 kOhm
+xcfp vdd pgf cap_cmim w=26u l=26u $ gate filter, 1 pF
+
+* common-mode sources, half the bit current each
+xmcp dac_p pgf vdd vdd sg13_lv_pmos w=18.9u l=20u ng=63 $ 63 units
+xmcn dac_n pgf vdd vdd sg13_lv_pmos w=18.9u l=20u ng=63 $ 63 units
+
+* bit sources and steering: bit high to xb, low to xa
+xmu0 s0 ngf vss vss sg13_lv_nmos w=0.3u l=40u ng=2 $ bit 0, 2 units
+xms0a xa t0b s0 vss sg13_lv_nmos w=0.5u l=0.13u $ bit 0 low
+xms0b xb t0d s0 vss sg13_lv_nmos w=0.5u l=0.13u $ bit 0 high
+xmu1 s1 ngf vss vss sg13_lv_nmos w=0.6u l=40u ng=4 $ bit 1, 4 units
+xms1a xa t1b s1 vss sg13_lv_nmos w=0.5u l=0.13u $ bit 1 low
+xms1b xb t1d s1 vss sg13_lv_nmos w=0.5u l=0.13u $ bit 1 high
+xmu2 s2 ngf vss vss sg13_lv_nmos w=1.2u l=40u ng=8 $ bit 2, 8 units
+xms2a xa t2b s2 vss sg13_lv_nmos w=0.5u l=0.13u $ bit 2 low
+xms2b xb t2d s2 vss sg13_lv_nmos w=0.5u l=0.13u $ bit 2 high
+xmu3 s3 ngf vss vss sg13_lv_nmos w=2.4u l=40u ng=16 $ bit 3, 16 units
+xms3a xa t3b s3 vss sg13_lv_nmos w=0.5u l=0.13u $ bit 3 low
+xms3b xb t3d s3 vss sg13_lv_nmos w=0.5u l=0.13u $ bit 3 high
+xmu4 s4 ngf vss vss sg13_lv_nmos w=4.8u l=40u ng=32 $ bit 4, 32 units
+xms4a xa t4b s4 vss sg13_lv_nmos w=0.5u l=0.13u $ bit 4 low
+xms4b xb t4d s4 vss sg13_lv_nmos w=0.5u l=0.13u $ bit 4 high
+xmu5 s5 ngf vss vss sg13_lv_nmos w=9.6u l=40u ng=64 $ bit 5, 64 units
+xms5a xa t5b s5 vss sg13_lv_nmos w=0.5u l=0.13u $ bit 5 low
+xms5b xb t5d s5 vss sg13_lv_nmos w=0.5u l=0.13u $ bit 5 high
+
+* rounding source: bit 0 size, so that it is half a code step
+xmur sr ngf vss vss sg13_lv_nmos w=0.3u l=40u ng=2 $ rounding, 2 units
+xmsra xa srd sr vss sg13_lv_nmos w=0.5u l=0.13u $ search high, negative side
+xmsrd dmp srb sr vss sg13_lv_nmos w=0.5u l=0.13u $ search low, dumped
+xrdmp vdd dmp vss rppd w=0.5u l=27u $ dummy load
+
+* commutating quad
+xmq1 dac_p chd xa vss sg13_lv_nmos w=1u l=0.13u $ chop high, xa to p
+xmq2 dac_n chb xa vss sg13_lv_nmos w=1u l=0.13u $ chop low, xa to n
+xmq3 dac_n chd xb vss sg13_lv_nmos w=1u l=0.13u $ chop high, xb to n
+xmq4 dac_p chb xb vss sg13_lv_nmos w=1u l=0.13u $ chop low, xb to p
+
+* loads to vcmi
+xrlp dac_p vcmi vss rppd w=0.5u l=27u $ load, two rref units in parallel
+xrlp2 dac_p vcmi vss rppd w=0.5u l=27u $ load, second unit
+xrln dac_n vcmi vss rppd w=0.5u l=27u $ load, two rref units in parallel
+xrln2 dac_n vcmi vss rppd w=0.5u l=27u $ load, second unit
+.ends trim_dac

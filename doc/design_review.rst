@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and a second set of cases was
+read from the plan later. This table keeps every finding, what was done about it
+and which test or run in this project covers it. Severity is the reviewers' own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A truncating search leaves up to one LSB between the two signs (0.060 fF
+       at +2 fF with an 0.0825 fF LSB), and with 0.05 fF of other errors the
+       residual passes 0.1 fF.
+     - serious
+     - The DAC has a rounding source of half an LSB that pulls every decision
+       half an LSB low while search is high and is dumped when the code stands.
+       The span is set by an rppd ratio and sits at 2.84 fF at tt.
+     - rows null_tt_pos, null_tt_neg, residual_pos, residual_neg; the Icarus
+       bench's cases either side of each level's midpoint
+   * - 2
+     - With no dc path the small-signal benches bias the sense nodes wherever
+       the off switch or the gate current puts them.
+     - serious
+     - Each node returns to vrst through 1 GOhm in the ac, noise, stab, trim and
+       offset benches, and scripts/nodecheck.py fails a run whose node lies more
+       than 10 mV from vrst.
+     - the post of those five benches; tests/test_nodecheck.py
+   * - 3
+     - Short demodulator switches are off at 0.55 V at ss_cold, which drops the
+       filter corner near 20 kHz.
+     - serious
+     - Transmission gates of L = 1 um, whose threshold is lower. The filter
+       reads 39.3 kHz at ss_cold.
+     - row filter at every corner
+   * - 4
+     - The dc path cannot absorb the preamp offset times four plus the dc of
+       the one-sided node waveform.
+     - serious
+     - A two-stage offset amplifier and a degenerated injector give a larger
+       range. One of the 30 offset samples fails to converge at tt, which is
+       open.
+     - row offset (30 samples)
+   * - 5
+     - An undegenerated offset amplifier slews too slowly after the supply ramp,
+       and a strobe at the ripple's peak costs up to one LSB.
+     - serious
+     - The offset amplifier is degenerated in rppd; the comparator is strobed at
+       the clock's falling edge, mid half-period.
+     - rows null_tt_pos, null_tt_neg (start from a supply ramp)
+   * - 6
+     - Eight whole-channel runs of 8 to 15 minutes overrun CI's time.
+     - moderate
+     - The whole-channel benches run in parallel, and .ci/run prints its wall
+       time and each whole-channel run's CPU time.
+     - .ci/run output; scripts/cputime.py
+   * - 7
+     - The high-pass corner of undegenerated transconductors moves as 1/T
+       squared, close to the 7-14 kHz window.
+     - moderate
+     - Both dc-path transconductors are degenerated in rppd.
+     - row highpass at every corner
+   * - 8
+     - .noise cannot see the DAC's low-frequency noise, which commutation moves
+       to the carrier.
+     - moderate
+     - Large-area mirrors with RC-filtered gates. The model that carries this
+       noise is not built yet.
+     - signoff/pending (model)
+   * - 9
+     - The preamp's diode-load gain moves more than its share over temperature.
+     - minor
+     - The preamp share is 12 dB +-1 dB.
+     - row gain at every corner
+   * - 10
+     - The imbalance passes the preamp pole while the DAC enters port 3
+       directly; rst_sense clamps the node for part of a high phase.
+     - moderate
+     - rst_b is rst_sense gated with the buffered carrier in a kit NAND, so
+       the switch closes after the carrier has fallen.
+     - rows residual_pos, residual_neg
+   * - 11
+     - A residual window that opens as the last code lands still sees the
+       filter settling.
+     - moderate
+     - The window opens one frame after search falls and spans two frames; the
+       reference step comes one frame after it.
+     - scripts/residual.py and its settling test
+   * - 12
+     - Ctot left out the input pair's Miller capacitance, so every fF
+       conversion was optimistic.
+     - moderate
+     - Benches convert with the gains they measure (trim, null).
+     - rows trim_span_pos, trim_span_neg
+   * - 13
+     - A model built from the 1 MHz gain and an ideal demodulator reads 4-9 %
+       high.
+     - moderate
+     - The model is not built yet; its parameters are to include the step
+       response and the demodulator delay.
+     - signoff/pending (model)
+   * - 14
+     - A frame written as 16 half-periods is 4 us.
+     - minor
+     - A frame is 16 clock periods (8 us).
+     - Icarus bench frame checks (tests/rtl)
+   * - 15
+     - A fixed vrst has no valid value across the corners.
+     - moderate
+     - vrst comes from a preamp replica that holds the input pair's Vds near
+       0.2 V. It reads 0.63 V at tt and 0.56 V at ss_cold, lower than planned,
+       because the input pair runs in weak inversion.
+     - row drift; signoff/pending
+   * - 16
+     - The reset samples kT/C noise of about 158 uV differential each frame.
+       With 8 high and 7 low half-periods after the reset the demodulator
+       keeps a sixteenth of it, about 40 nV/rtHz at baseband, twice the
+       noise row, and .noise does not see it.
+     - serious
+     - Open. The planned fix opens the demodulator during the reset
+       half-period and the high one after it, so 7 high and 7 low remain.
+     - signoff/pending (kT/C noise)
+   * - 17
+     - Two frames a bit leave 2 % of a large code step unsettled when the
+       filter corner is low, so the search errs just below an upper bit's
+       midpoint at a slow corner.
+     - moderate
+     - Open. The logic has a frames-per-bit parameter; three frames and a null
+       case below bit 4's midpoint at ss_cold are planned.
+     - signoff/pending (search settling)

@@ -1,0 +1,99 @@
+"""Phase margin from a double-injection (Middlebrook) loop probe.
+
+The stab bench breaks each loop at a pair of channel ports with a probe: a voltage
+source from the driving side x to the driven side y, and a current source into x.
+Run 1 injects 1 V and gives vx and vy; run 2 injects 1 A and gives ip, the probe
+current from x to y. With Tv = -vx/vy and Ti = (1 - ip)/ip the return ratio is
+T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase margin is 180 degrees plus the phase
+of T where |T| falls through one.
+"""
+
+import cmath
+import math
+import os
+import sys
+
+from spicedata import DataError, columns, need
+
+
+def return_ratio(vx, vy, ip):
+    """Middlebrook's return ratio from the two injections at one frequency."""
+    if vy == 0 or ip == 0:
+        raise DataError("probe data has a zero where the formula divides")
+    tv = -vx / vy
+    ti = (1 - ip) / ip
+    if tv + ti + 2 == 0:
+        raise DataError("probe data has a zero where the formula divides")
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def unwrapped_phase(values):
+    """Phases in degrees, unwrapped along the frequency axis."""
+    phases = []
+    for value in values:
+        phase = math.degrees(cmath.phase(value))
+        if phases:
+            while phase - phases[-1] > 180:
+                phase -= 360
+            while phase - phases[-1] < -180:
+                phase += 360
+        phases.append(phase)
+    return phases
+
+
+def margins(frequency, ratio):
+    """(frequency, phase margin) at each point where |T| falls through one."""
+    if len(frequency) != len(ratio) or len(frequency) < 2:
+        raise DataError("too few frequency points")
+    phases = unwrapped_phase(ratio)
+    found = []
+    for index in range(len(frequency) - 1):
+        m0, m1 = abs(ratio[index]), abs(ratio[index + 1])
+        if m0 >= 1 > m1:
+            span = math.log(m1) - math.log(m0)
+            share = (0 - math.log(m0)) / span
+            f0, f1 = math.log(frequency[index]), math.log(frequency[index + 1])
+            at = math.exp(f0 + share * (f1 - f0))
+            phase = phases[index] + share * (phases[index + 1] - phases[index])
+            margin = (180 + phase + 180) % 360 - 180
+            found.append((at, margin))
+    return found
+
+
+def loop_margin(path):
+    """Least phase margin and its frequency for one probe file."""
+    table = columns(path, complex_vectors=("vx", "vy", "ip"))
+    frequency, vx, vy, ip = need(table, "frequency", "vx", "vy", "ip", path=path)
+    ratio = [return_ratio(*point) for point in zip(vx, vy, ip)]
+    found = margins(frequency, ratio)
+    if not found:
+        low, high = abs(ratio[0]), abs(ratio[-1])
+        raise DataError(f"{path}: |T| never falls through 1 (from {low:.3g} to {high:.3g})")
+    return min(found, key=lambda item: item[1])
+
+
+def main(argv):
+    """Arguments LOOP=FILE; each loop's least margin is printed as pm_LOOP_deg."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    worst = {}
+    try:
+        if len(argv) < 2:
+            raise DataError("usage: loopgain.py LOOP=FILE ...")
+        for argument in argv[1:]:
+            loop, _, name = argument.partition("=")
+            if not loop or not name:
+                raise DataError(f"not LOOP=FILE: {argument}")
+            at, margin = loop_margin(os.path.join(folder, name))
+            print(f"{loop}: {name} crosses at {at:.4g} Hz with {margin:.3g} deg")
+            if loop not in worst or margin < worst[loop]:
+                worst[loop] = margin
+    except DataError as error:
+        print(f"loopgain: {error}", file=sys.stderr)
+        return 2
+    for loop, margin in worst.items():
+        print(f"pm_{loop}_deg = {margin:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
