@@ -9,7 +9,7 @@
 
 .save v(lp_p) v(lp_n) v(search) v(rst_sense) v(stp) v(vdd) v(cmp)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-.tran 10n 193u
+.tran 10n 241u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,4 @@
-* preamp: sense-node preamplifier, gain x4
+* preamp: sense-node preamplifier, gain 3.6
 .subckt preamp sp sn pre_p pre_n nbias vdd vss
 
 * input pair; weak inversion, gate capacitance near the node's own

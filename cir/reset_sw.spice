@@ -1,6 +1,7 @@
 * reset_sw: sense-node reset switches
 .subckt reset_sw sp sn vrst rst_b vdd vss
-* minimum size: every fF of junction and overlap on the node costs signal
-xmp sp rst_b vrst vdd sg13_lv_pmos w=0.15u l=0.13u
-xmn sn rst_b vrst vdd sg13_lv_pmos w=0.15u l=0.13u
+* nwell at vrst: with vdd on the well, body effect holds the switch off at ss_cold,
+* where vrst is only 0.56 V
+xmp sp rst_b vrst vrst sg13_lv_pmos w=0.5u l=0.13u $ 100 kOhm at ss_cold, 0.3 mV of injected charge
+xmn sn rst_b vrst vrst sg13_lv_pmos w=0.5u l=0.13u $ matched to xmp
 .ends reset_sw

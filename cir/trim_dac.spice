@@ -1,11 +1,4 @@
 * trim_dac: 6-bit current-steering trim DAC, commutated by chop
-* Offset binary: code 0 is -FS, code 63 is +FS on dac_p - dac_n while chop is high.
-* Unit source 50 nA, bit k has 2^(k+1) units, one code step is 4 units x rload.
-* Full scale = (126/40) x vref x rload / rref, with rload two unit segments in parallel
-* and rref 23 in series (about +-49.5 mV), so the span follows vref and the rppd ratio.
-* vref is the Vgs of a long NMOS fed by 1 uA from nbias, near its zero-TC density.
-* PMOS sources inject half the DAC current into each output so that the outputs
-* stay at vcmi; their mismatch and 1/f noise stay at dc and are not commutated.
 .subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 search chop dac_p dac_n vcmi nbias vdd vss
 
 * control complements, kit cells
@@ -42,7 +35,9 @@ xmb1 pa pa vdd vdd sg13_lv_pmos w=1u l=4u $ 1 uA diode
 xmb2 vr pa vdd vdd sg13_lv_pmos w=1u l=4u $ 1 uA into vref diode
 xmvr vr vr vss vss sg13_lv_nmos w=0.3u l=15u $ near zero-TC density
 
-* OTA forcing vref across rref
+* OTA forcing vref across rref. Full scale is (126/40) x vref x rload / rref, with
+* rload two unit segments in parallel and rref 23 in series (about +-49.5 mV), so
+* the span follows vref and the rppd ratio only.
 xmot tl nbias vss vss sg13_lv_nmos w=0.2u l=2u $ 1 uA tail
 xmo1 oa rb tl vss sg13_lv_nmos w=2u l=2u $ pair, feedback side
 xmo2 og vr tl vss sg13_lv_nmos w=2u l=2u $ pair, vref side
@@ -89,11 +84,13 @@ xmpd pcd pcd vdd vdd sg13_lv_pmos w=12u l=20u ng=40 $ 40 PMOS units
 xrfp pcd pgf vss rppd w=0.5u l=400u $ gate filter, 200 kOhm
 xcfp vdd pgf cap_cmim w=26u l=26u $ gate filter, 1 pF
 
-* common-mode sources, half the bit current each
+* common-mode sources, half the bit current each, so the outputs stay at vcmi.
+* Their mismatch and 1/f noise stay at dc, ahead of the commutating quad.
 xmcp dac_p pgf vdd vdd sg13_lv_pmos w=18.9u l=20u ng=63 $ 63 units
 xmcn dac_n pgf vdd vdd sg13_lv_pmos w=18.9u l=20u ng=63 $ 63 units
 
-* bit sources and steering: bit high to xb, low to xa
+* bit sources and steering: bit high to xb, low to xa. Offset binary, with code 63
+* giving +FS on dac_p - dac_n while chop is high; a code step moves 4 units.
 xmu0 s0 ngf vss vss sg13_lv_nmos w=0.3u l=40u ng=2 $ bit 0, 2 units
 xms0a xa t0b s0 vss sg13_lv_nmos w=0.5u l=0.13u $ bit 0 low
 xms0b xb t0d s0 vss sg13_lv_nmos w=0.5u l=0.13u $ bit 0 high

@@ -44,8 +44,7 @@ and which test or run in this project covers it. Severity is the reviewers' own.
        the one-sided node waveform.
      - serious
      - A two-stage offset amplifier and a degenerated injector give a larger
-       range. One of the 30 offset samples fails to converge at tt, which is
-       open.
+       range. The offset row reads 2.24 mV (|mean| + 3 sigma of 30 samples).
      - row offset (30 samples)
    * - 5
      - An undegenerated offset amplifier slews too slowly after the supply ramp,
@@ -115,8 +114,9 @@ and which test or run in this project covers it. Severity is the reviewers' own.
      - moderate
      - vrst comes from a preamp replica that holds the input pair's Vds near
        0.2 V. It reads 0.63 V at tt and 0.56 V at ss_cold, lower than planned,
-       because the input pair runs in weak inversion.
-     - row drift; signoff/pending
+       because the input pair runs in weak inversion, so the reset switch's
+       nwell is tied to vrst to keep it on at ss_cold.
+     - row drift; rows residual_pos and residual_neg at ss_cold
    * - 16
      - The reset samples kT/C noise of about 158 uV differential each frame.
        With 8 high and 7 low half-periods after the reset the demodulator
@@ -131,6 +131,8 @@ and which test or run in this project covers it. Severity is the reviewers' own.
        filter corner is low, so the search errs just below an upper bit's
        midpoint at a slow corner.
      - moderate
-     - Open. The logic has a frames-per-bit parameter; three frames and a null
-       case below bit 4's midpoint at ss_cold are planned.
-     - signoff/pending (search settling)
+     - Each bit is now tried for three frames, so the code stands at
+       184.75 us. With two frames, a hand run of the null_mid deck at ss_cold
+       (1.336 fF, 0.15 LSB under the level between codes 47 and 48) ended at
+       code 48 with -0.053 fF; with three it ends at 47.
+     - project row search_mid_ss (bench null_mid at ss_cold)

@@ -11,6 +11,16 @@ loaded its two outputs differently once it held a state, which gave several
 millivolts of hysteresis. Equal kit buffers now sit between the latch and the
 NAND pair, so both sides start every decision from the same load.
 
+Reset switch off at ss_cold
+---------------------------
+In the null run at ss_cold the sense nodes sat near 0.3 V instead of vrst
+(0.56 V), where the supply ramp had left them, and the preamp ran starved. A
+minimum PMOS with its nwell at vdd has too much body effect to turn on with a
+source at 0.56 V and its gate at 0 V. The weak-inversion input pair puts vrst
+0.2-0.3 V lower than planned. The switch's nwell is now tied to vrst and the
+switch is 0.5 um wide, which gives about 100 kOhm at ss_cold and 0.3 mV of
+injected charge at tt.
+
 Trim DAC polarity
 -----------------
 The trim bench gave a span of -5.2 fF at code 63, the wrong sign and twice the
@@ -62,13 +72,14 @@ Integrator sign
 The first integrator had its capacitor on the non-inverting input, which is
 positive feedback. The inputs were swapped.
 
-Offset sample that fails to converge
-------------------------------------
-One of 30 mismatch samples at tt has no dc solution through gmin or source
-stepping. ngspice then falls back to a transient operating point, which ends
+Offset sample that failed to converge
+-------------------------------------
+One of 30 mismatch samples at tt had no dc solution through gmin or source
+stepping. ngspice then falls back to a transient operating point, which ended
 with the output saturated and a sense node 149 mV from vrst, because the
-1 GOhm node return has a time constant of 0.3 ms. The node check fails that
-run. The cause is open.
+1 GOhm node return has a time constant of 0.3 ms. The node check failed that
+run. After the reset switch was changed (below) all 30 samples converged and
+the row reads 2.24 mV; the cause was not isolated further.
 
 d_cosim path in hand runs
 -------------------------
@@ -91,3 +102,20 @@ Filter bench chop state
 The filter bench first set the chop source with alter and $&vdd, which ngspice
 ignored before any analysis had made a vector vdd, so both runs measured the
 same state. The source is now set to 1.0 V, above every corner's threshold.
+
+Search settling at the slow corner
+----------------------------------
+With two frames a bit the 39 kHz filter of ss_cold leaves about 2 % of the bit-4
+trial's step at the strobe. For 1.336 fF, just under the level between codes 47
+and 48, the comparator still saw a positive residual and the search ended at 48
+(-0.053 fF, a hand run of the null_mid deck with a two-frame build). Three
+frames a bit leave 0.3 % and the search ends at 47.
+
+Sensor step model
+-----------------
+The reference step was first a charge source, i = ddt(dC v), in the sensor
+model. After the step the run depended on the time step (the DDA output's mean
+differed by a factor of three between 10 ns and 5 ns), and alone it gave 4 %
+more signal than 0.4 fF should. The step capacitors now hang from copies of the
+carriers scaled by the step control, which needs no ddt(); runs at 10 ns and
+5 ns agree to five digits.

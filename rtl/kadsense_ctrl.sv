@@ -14,7 +14,7 @@
 `timescale 1ns / 1ps
 
 module kadsense_ctrl #(
-    parameter int FRAMES_PER_BIT = 2,
+    parameter int FRAMES_PER_BIT = 3,  // three frames settle the 50 kHz filter at the slow corner
     parameter int WAIT_FRAMES    = 5
 ) (
     input  logic       clk,        // 2 MHz, one period per carrier half-period

@@ -8,7 +8,7 @@ import pathlib
 import re
 import sys
 
-BENCHES = ("null_pos", "null_neg", "supply")
+BENCHES = ("null_pos", "null_neg", "null_mid", "supply")
 PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 
 

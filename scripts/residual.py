@@ -73,6 +73,11 @@ def residual(time, lp, search, reset, step, vdd):
     return STEP_FF * v1 / (v2 - v1), v1, v2, stood, period
 
 
+def final_code(bits, vdd):
+    """The trim code at the end of the run, from the six trim waveforms, LSB first."""
+    return sum(1 << place for place, level in enumerate(bits) if level[-1] > vdd / 2)
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, argv[1] if len(argv) > 1 else "null.txt")
@@ -88,6 +93,9 @@ def main(argv):
     print(f"lp_before_mv = {v1 * 1e3:.5g}")
     print(f"lp_after_mv = {v2 * 1e3:.5g}")
     print(f"residual_ff = {value:.5g}")
+    bits = [table.get(f"v(trim{place})") for place in range(6)]
+    if all(bits):
+        print(f"code = {final_code(bits, max(supply))}")
     return 0
 
 

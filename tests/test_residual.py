@@ -74,3 +74,8 @@ def test_main_missing_or_garbled(tmp_path, monkeypatch):
     assert residual.main(["residual.py"]) == 2
     (tmp_path / "null.txt").write_text(" time lpd v(search)\n 0 0 1.2\n 1e-9 0 1.2\n")
     assert residual.main(["residual.py"]) == 2
+
+
+def test_final_code_lsb_first():
+    bits = [[0, 1.2], [1.2, 0], [0, 1.2], [0, 0], [0, 0], [1.2, 1.2]]
+    assert residual.final_code(bits, 1.2) == 37

@@ -1,16 +1,8 @@
-// kadsense_ctrl_tb: self-checking Icarus bench of kadsense_ctrl.
+// kadsense_ctrl_tb: self-checking Icarus bench of kadsense_ctrl, run by scripts/logic_bench.py
 //
-// Two instances (FRAMES_PER_BIT 2 and 3) run on one 2 MHz clock and a carrier that
-// toggles 25 ns after each rising edge. Each has an ideal comparator stand-in and a
-// checker that compares every output with a timeline of its own, 1 ns after each clock
-// edge and 1 ns before the next. Cases sweep the imbalance across both sides of every
-// level's midpoint, with reset released at both carrier phases, plus a reset with no
-// clock running and a reset in the middle of a search.
-//
-// Run from the project root:
-//   iverilog -g2012 -o build/tests/kadsense_ctrl_tb.vvp tests/rtl/kadsense_ctrl_tb.sv rtl/kadsense_ctrl.sv
-//   vvp -n build/tests/kadsense_ctrl_tb.vvp
-// The last two lines are "failures = N" and "unknowns = N".
+// Two instances (FRAMES_PER_BIT 2 and 3) share one clock and carrier, each with an
+// ideal comparator stand-in and a checker that holds every output to a timeline of
+// its own. The last lines are "failures = N" and "unknowns = N".
 
 `timescale 1ns / 1ps
 
