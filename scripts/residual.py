@@ -50,7 +50,8 @@ def window_mean(time, value, start, stop):
 
 def residual(time, lp, search, reset, step, vdd):
     """Residual in fF, with the two window means and the frame timing."""
-    if len(time) < 2 or any(b <= a for a, b in zip(time, time[1:])):
+    # ngspice may write two points at one breakpoint time; time must never fall
+    if len(time) < 2 or time[-1] <= time[0] or any(b < a for a, b in zip(time, time[1:])):
         raise DataError("time does not increase")
     falls = edges(time, search, vdd / 2, rising=False)
     if not falls:

@@ -79,3 +79,15 @@ def test_main_missing_or_garbled(tmp_path, monkeypatch):
 def test_final_code_lsb_first():
     bits = [[0, 1.2], [1.2, 0], [0, 1.2], [0, 0], [0, 0], [1.2, 1.2]]
     assert residual.final_code(bits, 1.2) == 37
+
+
+def test_repeated_time_point_is_accepted_and_falling_time_fails():
+    time, lp, search, reset, step = run(0.03)
+    time.insert(100, time[100])
+    for series in (lp, search, reset, step):
+        series.insert(100, series[100])
+    value, *_ = residual.residual(time, lp, search, reset, step, VDD)
+    assert value == pytest.approx(0.03, abs=2e-4)
+    time[200], time[201] = time[201], time[200]
+    with pytest.raises(DataError):
+        residual.residual(time, lp, search, reset, step, VDD)

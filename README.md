@@ -25,8 +25,8 @@ bench at the corners given.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| null_tt_pos, residual_pos: residual after +2 fF (fF) | +-0.1 | -0.009 | 0.018 | -0.022 | signoff run, bench null_pos |
-| null_tt_neg, residual_neg: residual after -2 fF (fF) | +-0.1 | -0.039 | -0.024 | 0.019 | signoff run, bench null_neg |
+| null_tt_pos, residual_pos: residual after +2 fF (fF) | +-0.1 | -0.013 | 0.030 | -0.027 | signoff run, bench null_pos |
+| null_tt_neg, residual_neg: residual after -2 fF (fF) | +-0.1 | -0.046 | -0.038 | 0.037 | signoff run, bench null_neg |
 | search_mid_ss: final code for 1.336 fF (project row) | 47 | | 47 | | signoff run, bench null_mid |
 | gain: sense nodes to DDA output at 1 MHz (dB) | 38.5 to 41.5 | 39.93 | 41.08 | 38.73 * | signoff run, bench ac |
 | bandwidth: upper -3 dB (MHz) | 5 or more | 12.5 | 10.2 | 14.7 * | signoff run, bench ac |
