@@ -8,7 +8,7 @@
 .include bench/wholechannel.inc
 
 .save v(vdd) i(vdd)
-.tran 10n 24.5u
+.tran 10n 25u
 .control
 run
 rusage time

@@ -65,7 +65,8 @@ let bottom_low = v(x1.dac_p) - v(x1.dac_n)
 
 let span_pos_ff = -ac2.ratio * (op2.top_high - op3.top_low) / 1.2
 let span_neg_ff = -ac2.ratio * (op4.bottom_high - bottom_low) / 1.2
-echo "dac_top_mv = $&op2.top_high $&op3.top_low"
+let dac_top_mv = op2.top_high * 1e3
+echo "dac_top_mv = $&dac_top_mv"
 echo "span_pos_ff = $&span_pos_ff"
 echo "span_neg_ff = $&span_neg_ff"
 .endc

@@ -2,33 +2,33 @@
 .subckt bias ibias nbias pbias vrst vcmi vcmo vdd vss
 
 * reference diode, unit 10 uA; nbias is its RC-filtered gate
-xnd ibias ibias vss vss sg13_lv_nmos w=2u l=2u
-xrn ibias nbias vss rppd w=0.5u l=100u
-xcn nbias vss cap_cmim w=20u l=20u
-xnp pbias nbias vss vss sg13_lv_nmos w=2u l=2u
-xpd pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u
-xcp pbias vdd cap_cmim w=20u l=20u
+xnd ibias ibias vss vss sg13_lv_nmos w=2u l=2u $ unit: 10 uA at l=2u
+xrn ibias nbias vss rppd w=0.5u l=100u $ 52 kOhm gate filter
+xcn nbias vss cap_cmim w=20u l=20u $ 0.6 pF
+xnp pbias nbias vss vss sg13_lv_nmos w=2u l=2u $ one unit into the PMOS diode
+xpd pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u $ pbias unit, 10 uA
+xcp pbias vdd cap_cmim w=20u l=20u $ 0.6 pF
 
 * vrst replica at 5 uA, a tenth of a preamp half: a load (x), 0.2 V across rppd,
 * and an input device whose source (z) stands where the preamp tail does, so
 * vrst = vdd - Vgs(load) - 0.2 V + Vgs(input) holds the input pair's Vds at 0.2 V
-xrl vdd vdd x vss sg13_lv_nmos w=0.36u l=2u
-xrr x z vss rppd w=0.5u l=77u
-xri vr_raw vr_raw z vss sg13_lv_nmos w=12u l=0.4u ng=1
-xrs vr_raw pbias vdd vdd sg13_lv_pmos w=4u l=2u
-xrt z nbias vss vss sg13_lv_nmos w=2u l=2u
+xrl vdd vdd x vss sg13_lv_nmos w=0.36u l=2u $ a tenth of a preamp load
+xrr x z vss rppd w=0.5u l=77u $ 40 kOhm, 0.2 V at 5 uA
+xri vr_raw vr_raw z vss sg13_lv_nmos w=12u l=0.4u ng=1 $ a tenth of a preamp input device
+xrs vr_raw pbias vdd vdd sg13_lv_pmos w=4u l=2u $ half a pbias unit, 5 uA
+xrt z nbias vss vss sg13_lv_nmos w=2u l=2u $ one unit, both branches
 
 * vrst filter; the switches sample it onto the sense nodes
-xrf vr_raw vrst vss rppd w=0.5u l=385u
-xcf vrst vss cap_cmim w=40u l=40u
+xrf vr_raw vrst vss rppd w=0.5u l=385u $ 200 kOhm
+xcf vrst vss cap_cmim w=40u l=40u $ 2.4 pF, 0.5 us filter
 
 * vcmi: a second load replica at 10 uA, so its loading leaves vrst alone
-xcl vdd vdd vcmi vss sg13_lv_nmos w=0.8u l=2u
-xcs vcmi nbias vss vss sg13_lv_nmos w=2u l=2u
-xcc vcmi vss cap_cmim w=60u l=60u
+xcl vdd vdd vcmi vss sg13_lv_nmos w=0.8u l=2u $ preamp load density at 10 uA
+xcs vcmi nbias vss vss sg13_lv_nmos w=2u l=2u $ one unit
+xcc vcmi vss cap_cmim w=60u l=60u $ 5.4 pF bypass
 
 * vcmo: 0.55 V at 1.2 V from an rppd divider, 5 uA
-xvt vdd vcmo vss rppd w=0.5u l=250u
-xvb vcmo vss vss rppd w=0.5u l=211u
-xvc vcmo vss cap_cmim w=20u l=20u
+xvt vdd vcmo vss rppd w=0.5u l=250u $ 130 kOhm
+xvb vcmo vss vss rppd w=0.5u l=211u $ 110 kOhm, 0.55 V at 1.2 V
+xvc vcmo vss cap_cmim w=20u l=20u $ 0.6 pF bypass
 .ends bias

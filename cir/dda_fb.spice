@@ -2,36 +2,36 @@
 .subckt dda_fb div_p div_n sense_p sense_n fb_p fb_n vcmi pbias vdd vss
 
 * divider, beta 1/25, R1 || R2 = 10k
-xr1p div_p fb_p vss rppd w=1u l=962u
-xr1n div_n fb_n vss rppd w=1u l=962u
-xr2p fb_p vcmi vss rppd w=1u l=40u
-xr2n fb_n vcmi vss rppd w=1u l=40u
+xr1p div_p fb_p vss rppd w=1u l=962u $ R1 250 kOhm
+xr1n div_n fb_n vss rppd w=1u l=962u $ matched to xr1p
+xr2p fb_p vcmi vss rppd w=1u l=40u $ R2 10.4 kOhm, beta 1/25
+xr2n fb_n vcmi vss rppd w=1u l=40u $ matched to xr2p
 
 * integrator; input resistors carry the whole output swing
-xrip sense_p im vss rppd w=0.5u l=6160u
-xrin sense_n ip vss rppd w=0.5u l=6160u
-xcip im vc cap_cmim w=115u l=115u
-xcin ip vcmi cap_cmim w=115u l=115u
+xrip sense_p im vss rppd w=0.5u l=6160u $ 3.2 MOhm, takes the whole output swing
+xrin sense_n ip vss rppd w=0.5u l=6160u $ matched to xrip
+xcip im vc cap_cmim w=115u l=115u $ 20 pF, sets the 10 kHz corner
+xcin ip vcmi cap_cmim w=115u l=115u $ matched to xcip
 
 * offset amplifier, two stages for dc gain, 8 uA
-xot ot pbias vdd vdd sg13_lv_pmos w=3.2u l=2u
-xoa om im ot vdd sg13_lv_pmos w=16u l=2u ng=2
-xob ox ip ot vdd sg13_lv_pmos w=16u l=2u ng=2
-xom om om vss vss sg13_lv_nmos w=1u l=8u
-xon ox om vss vss sg13_lv_nmos w=1u l=8u
-xo2 vc ox vss vss sg13_lv_nmos w=2u l=8u
-xo2p vc pbias vdd vdd sg13_lv_pmos w=3.2u l=2u
-xocm ox oz cap_cmim w=26u l=26u
-xorz oz vc vss rppd w=0.5u l=38u
+xot ot pbias vdd vdd sg13_lv_pmos w=3.2u l=2u $ tail, 4 uA
+xoa om im ot vdd sg13_lv_pmos w=16u l=2u ng=2 $ large area for low offset
+xob ox ip ot vdd sg13_lv_pmos w=16u l=2u ng=2 $ matched to xoa
+xom om om vss vss sg13_lv_nmos w=1u l=8u $ long L mirror
+xon ox om vss vss sg13_lv_nmos w=1u l=8u $ matched to xom
+xo2 vc ox vss vss sg13_lv_nmos w=2u l=8u $ second stage, mirror density
+xo2p vc pbias vdd vdd sg13_lv_pmos w=3.2u l=2u $ second-stage load, 4 uA
+xocm ox oz cap_cmim w=26u l=26u $ Miller capacitor
+xorz oz vc vss rppd w=0.5u l=38u $ 20 kOhm nulling resistor
 
 * carrier filter ahead of the injector
-xrf vc vf vss rppd w=0.5u l=1920u
-xcf vf vss cap_cmim w=36.5u l=36.5u
+xrf vc vf vss rppd w=0.5u l=1920u $ 1 MOhm
+xcf vf vss cap_cmim w=36.5u l=36.5u $ 2 pF, carrier ripple filter
 
 * injector; the tail current returns through the divider
-xgtp gp pbias vdd vdd sg13_lv_pmos w=3.2u l=2u
-xgtn gn pbias vdd vdd sg13_lv_pmos w=3.2u l=2u
-xgp fb_p vf gp vdd sg13_lv_pmos w=4u l=1u
-xgn fb_n vcmi gn vdd sg13_lv_pmos w=4u l=1u
-xrg gp gn vss rppd w=0.5u l=96u
+xgtp gp pbias vdd vdd sg13_lv_pmos w=3.2u l=2u $ injector tail half, 4 uA
+xgtn gn pbias vdd vdd sg13_lv_pmos w=3.2u l=2u $ matched to xgtp
+xgp fb_p vf gp vdd sg13_lv_pmos w=4u l=1u $ injector input
+xgn fb_n vcmi gn vdd sg13_lv_pmos w=4u l=1u $ matched to xgp
+xrg gp gn vss rppd w=0.5u l=96u $ 50 kOhm degeneration, so Gm2 follows R
 .ends dda_fb
