@@ -3,7 +3,7 @@
 
 * main pair, 60 uA tail
 xtm tm pbias vdd vdd sg13_lv_pmos w=48u l=2u ng=6 $ 6 pbias units, 60 uA
-xmp o1_p pre_p tm vdd sg13_lv_pmos w=24u l=0.5u ng=6 $ gm for T of 12 at 1 MHz
+xmp o1_p pre_p tm vdd sg13_lv_pmos w=24u l=0.5u ng=6 $ gm for a gain-loop T above 10 at 1 MHz
 xmn o1_n pre_n tm vdd sg13_lv_pmos w=24u l=0.5u ng=6 $ matched to xmp
 
 * feedback pair, equal to the main pair
@@ -14,7 +14,7 @@ xfn o1_p fb_n tf vdd sg13_lv_pmos w=24u l=0.5u ng=6 $ equal to the main pair
 * trim pair; split tails and source resistor for linear range
 xtdp tdp pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2 $ 2 pbias units, 20 uA
 xtdn tdn pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2 $ 2 pbias units, 20 uA
-xdp o1_p dac_p tdp vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ a fifth of the main gm after degeneration
+xdp o1_p dac_p tdp vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ about a fifth of the main gm, from the op point
 xdn o1_n dac_n tdn vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ matched to xdp
 xrd tdp tdn vss rppd w=1u l=54u $ 14 kOhm, linear over +-100 mV
 
@@ -25,6 +25,6 @@ xln o1_n cm1_gate vss vss sg13_lv_nmos w=10u l=1u ng=2 $ matched to xlp
 * common-mode sense; the load gates follow the o1 average
 xrcp o1_p cm1_ctl vss rppd w=0.5u l=385u $ 200 kOhm, light load on o1
 xrcn o1_n cm1_ctl vss rppd w=0.5u l=385u $ matched to xrcp
-xccp o1_p cm1_ctl cap_cmim w=8u l=8u $ zero for the CM loop
+xccp o1_p cm1_ctl cap_cmim w=8u l=8u $ speeds up the CM sense
 xccn o1_n cm1_ctl cap_cmim w=8u l=8u $ matched to xccp
 .ends dda_in

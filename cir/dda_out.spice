@@ -14,9 +14,9 @@ xpcp out_p cm2_gate vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 $ CMFB share of the l
 xpcn out_n cm2_gate vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 $ matched to xpcp
 
 * Miller compensation with nulling resistors
-xccp o1_p zp cap_cmim w=9.5u l=9.5u $ 135 fF for 74 deg in the gain loop
+xccp o1_p zp cap_cmim w=9.5u l=9.5u $ 135 fF, sets the gain-loop crossing
 xccn o1_n zn cap_cmim w=9.5u l=9.5u $ matched to xccp
-xrzp zp out_p vss rppd w=1u l=6u $ 1.6 kOhm, zero past crossover
+xrzp zp out_p vss rppd w=1u l=6u $ 1.6 kOhm nulling resistor
 xrzn zn out_n vss rppd w=1u l=6u $ matched to xrzp
 
 * output common-mode sense

@@ -119,3 +119,19 @@ differed by a factor of three between 10 ns and 5 ns), and alone it gave 4 %
 more signal than 0.4 fF should. The step capacitors now hang from copies of the
 carriers scaled by the step control, which needs no ddt(); runs at 10 ns and
 5 ns agree to five digits.
+
+Repeated time points in the residual script
+-------------------------------------------
+The residual script refused a null run at ss_cold because ngspice had written
+two points at one breakpoint time, which the script took for time that does not
+increase. It now accepts equal times and still refuses time that falls; a test
+covers both.
+
+Sense nodes off vrst at ff_hot
+------------------------------
+At ff_hot the ac, noise, stab and trim benches put each sense node 14.3 mV below
+vrst, and the node check voids them. The preamp input pair's gate current, about
+14 pA, flows through the benches' 1 GOhm return; removing the reset switch moved
+the node by less than 1 mV. In the channel the reset restores the node every
+frame, so it drifts only about 0.4 mV. The fix is open and the rows stand in
+signoff/pending.
