@@ -5,6 +5,7 @@
 .include cir/kadsense.spice
 .include cir/core.spice
 .include bench/sensor.inc
+.include bench/dcreturn.inc
 .include bench/smallsignal.inc
 
 .control

@@ -1,6 +1,6 @@
 * smallsignal: the channel at rest for the ac, noise, trim and offset benches
-* The reset switch stays open and each sense node returns to vrst through 1 GOhm,
-* which stands in for the periodic reset. The trim code is 32 and chop is low.
+* The reset switch stays open and each sense node returns to vrst through the
+* bench return of dcreturn.inc. The trim code is 32 and chop is low.
 
 vdd vdd 0 {vdd}
 iib 0 ibias 10u
@@ -13,8 +13,7 @@ rcarp carp_src car_p 200
 rcarn carn_src car_n 200
 
 xsense car_p car_n sp sn 0 0 sensor imbalance={imbalance}
-rnp sp vrst 1g
-rnn sn vrst 1g
+xret sp sn vrst dcreturn
 
 * logic at rest
 vrs rst_sense 0 0

@@ -5,6 +5,7 @@
 .param imbalance=0
 .include cir/core.spice
 .include bench/sensor.inc
+.include bench/dcreturn.inc
 
 vdd vdd 0 {vdd}
 iib 0 ibias 10u
@@ -13,8 +14,7 @@ rib ibias 0 10meg
 vcarp car_p 0 0
 vcarn car_n 0 {vdd}
 xsense car_p car_n sp sn 0 0 sensor imbalance={imbalance}
-rnp sp vrst 1g
-rnn sn vrst 1g
+xret sp sn vrst dcreturn
 
 xbias ibias nbias pbias vrst vcmi vcmo vdd 0 bias
 xsw sp sn vrst vdd vdd 0 reset_sw

@@ -7,6 +7,7 @@
 .include cir/kadsense.spice
 .include cir/core.spice
 .include bench/sensor.inc
+.include bench/dcreturn.inc
 .include bench/smallsignal.inc
 
 * ac test current into the DAC outputs; their loads turn it into a port-3 voltage
