@@ -7,7 +7,7 @@ CONFIG := signoff/kadsense.toml
 VVP := build/rtl/kadsense_ctrl_cosim.vvp
 RTL := rtl/kadsense_ctrl_cosim.sv rtl/kadsense_ctrl.sv
 
-.PHONY: all rtl venv test pytest signoff null plot pending clean
+.PHONY: all rtl venv test pytest signoff null plot pending clean sweep crossings mismatch-null
 
 all: rtl
 
@@ -37,6 +37,20 @@ signoff: rtl
 null: rtl venv
 	signoff sim $(CONFIG) null_pos --corner tt
 	$(VPY) scripts/plot_search.py build/signoff/kadsense.sim.null_pos/spec/null_pos/tt doc/null_pos_tt.png
+
+# Records outside CI; each writes its table into doc/
+sweep: rtl venv
+	@echo "sweep: input pair width against capacitance noise, 11 widths at tt (about a minute)"
+	$(VPY) scripts/sweep.py
+
+crossings: rtl venv
+	@echo "crossings: the blocks' short benches at five crossings (a few minutes)"
+	$(VPY) scripts/crossings.py
+
+mismatch-null: rtl venv
+	@echo "mismatch-null: null_pos and null_neg, 8 mismatch samples at tt and ss_cold"
+	@echo "  (32 whole-channel runs of about 10 minutes of CPU each: about 45 minutes on 8 cores)"
+	$(VPY) scripts/mismatch_null.py
 
 pending:
 	@cat signoff/pending

@@ -14,7 +14,8 @@ ron srcn out_n 100
 vchop chop_in 0 dc 0
 xchop chop chop_in vdd 0 sg13g2_buf_2
 
-xdemod out_p out_n chop lp_p lp_n vdd 0 demod
+vhold hold 0 dc 0
+xdemod out_p out_n chop hold lp_p lp_n vdd 0 demod
 vclk cmp_clk 0 dc 0
 xcmp lp_p lp_n cmp_clk cmp vdd 0 comparator
 

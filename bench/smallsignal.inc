@@ -17,6 +17,7 @@ xret sp sn vrst dcreturn
 
 * logic at rest
 vrs rst_sense 0 0
+vho hold 0 0
 vcc cmp_clk 0 0
 vse search 0 0
 vt0 trim0 0 0
@@ -26,5 +27,5 @@ vt3 trim3 0 0
 vt4 trim4 0 0
 vt5 trim5 0 {vdd}
 
-x1 vdd 0 ibias sp sn car_p rst_sense cmp_clk search
+x1 vdd 0 ibias sp sn car_p rst_sense hold cmp_clk search
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp out_p out_n lp_p lp_n vrst kadsense

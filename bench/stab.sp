@@ -1,4 +1,5 @@
-* stab: loop gain of the gain loop, the dc servo and both common-mode loops
+* stab: loop gain of the gain loop, the dc servo, both common-mode loops, the dc
+* path's integrator around its own capacitor and the DAC's reference amplifier
 * The blocks are wired as in the channel, but each loop's break ports are joined
 * through a probe: a voltage source from the driving side x to the driven side y,
 * and a current source into x. Each loop gets a voltage and a current injection.
@@ -20,9 +21,9 @@ xbias ibias nbias pbias vrst vcmi vcmo vdd 0 bias
 xsw sp sn vrst vdd vdd 0 reset_sw
 xcore sp sn fb_p fb_n dac_n dac_p o1_p o1_n cm1_ctl cm1_gate nbias pbias vdd 0 core
 xout o1_p o1_n out_p out_n vcmo cm2_ctl cm2_gate nbias pbias vdd 0 dda_out
-xfb div_p div_n sense_p sense_n fb_p fb_n vcmi pbias vdd 0 dda_fb
-xdac 0 0 0 0 0 vdd 0 0 dac_p dac_n vcmi nbias vdd 0 trim_dac
-xdemod out_p out_n 0 lp_p lp_n vdd 0 demod
+xfb div_p div_n sense_p sense_n fb_p fb_n int_x int_y vcmi pbias vdd 0 dda_fb
+xdac 0 0 0 0 0 vdd 0 0 dac_p dac_n vcmi nbias ref_x ref_y vdd 0 trim_dac
+xdemod out_p out_n 0 0 lp_p lp_n vdd 0 demod
 xcmp lp_p lp_n 0 cmp vdd 0 comparator
 cwop out_p 0 20f
 cwon out_n 0 20f
@@ -40,6 +41,10 @@ vc1 cm1_gate cm1_ctl dc 0 ac 0
 ic1 0 cm1_ctl dc 0 ac 0
 vc2 cm2_gate cm2_ctl dc 0 ac 0
 ic2 0 cm2_ctl dc 0 ac 0
+vpi int_y int_x dc 0 ac 0
+ipi 0 int_x dc 0 ac 0
+vpr ref_y ref_x dc 0 ac 0
+ipr 0 ref_x dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -110,5 +115,31 @@ let ip = -i(vc2)
 let vx = ac7.vx
 let vy = ac7.vy
 wrdata stab_cm2.txt vx vy ip
+alter @ic2[acmag] = 0
+
+alter @vpi[acmag] = 1
+ac dec 40 1 1g
+let vx = v(int_x)
+let vy = v(int_y)
+alter @vpi[acmag] = 0
+alter @ipi[acmag] = 1
+ac dec 40 1 1g
+let ip = -i(vpi)
+let vx = ac9.vx
+let vy = ac9.vy
+wrdata stab_int.txt vx vy ip
+alter @ipi[acmag] = 0
+
+alter @vpr[acmag] = 1
+ac dec 40 100 1g
+let vx = v(ref_x)
+let vy = v(ref_y)
+alter @vpr[acmag] = 0
+alter @ipr[acmag] = 1
+ac dec 40 100 1g
+let ip = -i(vpr)
+let vx = ac11.vx
+let vy = ac11.vy
+wrdata stab_ref.txt vx vy ip
 .endc
 .end

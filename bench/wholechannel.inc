@@ -15,7 +15,7 @@ vstp stp 0 pwl(0 0 209u 0 209.1u 1)
 xsense car_p car_n sp sn stp 0 sensor imbalance={imbalance} step=0.4 leak=1p
 
 xlogic clk car_p rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5
-+ search rst_sense cmp_clk done vdd 0 ctrl_logic
++ search rst_sense hold cmp_clk done vdd 0 ctrl_logic
 
-x1 vdd 0 ibias sp sn car_p rst_sense cmp_clk search
+x1 vdd 0 ibias sp sn car_p rst_sense hold cmp_clk search
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp out_p out_n lp_p lp_n vrst kadsense

@@ -1,5 +1,7 @@
 * dda_fb: gain divider and dc servo of the DDA
-.subckt dda_fb div_p div_n sense_p sense_n fb_p fb_n vcmi pbias vdd vss
+* int_x (the offset amplifier's output) and int_y (its integrating capacitor) are
+* joined in the channel and broken by the stab bench's probe.
+.subckt dda_fb div_p div_n sense_p sense_n fb_p fb_n int_x int_y vcmi pbias vdd vss
 
 * divider, beta 1/25, R1 || R2 = 10k
 xr1p div_p fb_p vss rppd w=1u l=962u $ R1 250 kOhm
@@ -10,8 +12,8 @@ xr2n fb_n vcmi vss rppd w=1u l=40u $ matched to xr2p
 * integrator; input resistors carry the whole output swing
 xrip sense_p im vss rppd w=0.5u l=6160u $ 3.2 MOhm, takes the whole output swing
 xrin sense_n ip vss rppd w=0.5u l=6160u $ matched to xrip
-xcip im vc cap_cmim w=115u l=115u $ 20 pF, sets the 10 kHz corner
-xcin ip vcmi cap_cmim w=115u l=115u $ matched to xcip
+xcip im int_y cap_cmim w=120u l=120u $ 21.6 pF, centres the 10 kHz corner over corners
+xcin ip vcmi cap_cmim w=120u l=120u $ matched to xcip
 
 * offset amplifier, two stages for dc gain, 8 uA
 xot ot pbias vdd vdd sg13_lv_pmos w=3.2u l=2u $ tail, 4 uA
@@ -19,13 +21,13 @@ xoa om im ot vdd sg13_lv_pmos w=16u l=2u ng=2 $ large area for low offset
 xob ox ip ot vdd sg13_lv_pmos w=16u l=2u ng=2 $ matched to xoa
 xom om om vss vss sg13_lv_nmos w=1u l=8u $ long L mirror
 xon ox om vss vss sg13_lv_nmos w=1u l=8u $ matched to xom
-xo2 vc ox vss vss sg13_lv_nmos w=2u l=8u $ second stage, mirror density
-xo2p vc pbias vdd vdd sg13_lv_pmos w=3.2u l=2u $ second-stage load, 4 uA
-xocm ox oz cap_cmim w=26u l=26u $ Miller capacitor
-xorz oz vc vss rppd w=0.5u l=38u $ 20 kOhm nulling resistor
+xo2 int_x ox vss vss sg13_lv_nmos w=2u l=8u $ second stage, mirror density
+xo2p int_x pbias vdd vdd sg13_lv_pmos w=3.2u l=2u $ second-stage load, 4 uA
+xocm ox oz cap_cmim w=45u l=45u $ Miller capacitor, 3 pF
+xorz oz int_x vss rppd w=0.5u l=96u $ 50 kOhm, zero above the second stage's pole
 
 * carrier filter ahead of the injector
-xrf vc vf vss rppd w=0.5u l=1920u $ 1 MOhm
+xrf int_x vf vss rppd w=0.5u l=1920u $ 1 MOhm
 xcf vf vss cap_cmim w=36.5u l=36.5u $ 2 pF, carrier ripple filter
 
 * injector; the tail current returns through the divider

@@ -1,7 +1,7 @@
 * kadsense: capacitance readout channel
 * vrst is brought out as an analog monitor, and the small-signal benches return the
 * sense nodes to it in place of the periodic reset.
-.subckt kadsense vdd vss ibias sp sn car rst_sense cmp_clk search
+.subckt kadsense vdd vss ibias sp sn car rst_sense hold cmp_clk search
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp out_p out_n lp_p lp_n vrst
 
 * bias and reset
@@ -12,11 +12,11 @@ xsw sp sn vrst rst_b vdd vss reset_sw
 * crossed, so that a code above 32 cancels a positive imbalance.
 xcore sp sn fb_p fb_n dac_n dac_p o1_p o1_n cm1 cm1 nbias pbias vdd vss core
 xout o1_p o1_n out_p out_n vcmo cm2 cm2 nbias pbias vdd vss dda_out
-xfb out_p out_n out_p out_n fb_p fb_n vcmi pbias vdd vss dda_fb
+xfb out_p out_n out_p out_n fb_p fb_n vint vint vcmi pbias vdd vss dda_fb
 
 * trim, demodulator, comparator
-xdac trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d search_d chop dac_p dac_n vcmi nbias vdd vss trim_dac
-xdemod out_p out_n chop lp_p lp_n vdd vss demod
+xdac trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d search_d chop dac_p dac_n vcmi nbias vref vref vdd vss trim_dac
+xdemod out_p out_n chop hold_d lp_p lp_n vdd vss demod
 xcmp lp_p lp_n cmp_clk_d cmp vdd vss comparator
 
 * carrier to chop
@@ -34,6 +34,7 @@ xbt3 trim3_d trim3 vdd vss sg13g2_buf_1
 xbt4 trim4_d trim4 vdd vss sg13g2_buf_1
 xbt5 trim5_d trim5 vdd vss sg13g2_buf_1
 xbs search_d search vdd vss sg13g2_buf_1
+xbh hold_d hold vdd vss sg13g2_buf_1
 xbc cmp_clk_d cmp_clk vdd vss sg13g2_buf_2
 
 * estimated wire loads on the DDA outputs, until extraction

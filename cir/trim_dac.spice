@@ -1,5 +1,7 @@
 * trim_dac: 6-bit current-steering trim DAC, commutated by chop
-.subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 search chop dac_p dac_n vcmi nbias vdd vss
+* ref_x (the reference amplifier's output) and ref_y (the gate it drives) are joined
+* in the channel and broken by the stab bench's probe.
+.subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 search chop dac_p dac_n vcmi nbias ref_x ref_y vdd vss
 
 * control complements, kit cells
 xic1 chb chop vdd vss sg13g2_inv_1 $ chop complement
@@ -40,12 +42,12 @@ xmvr vr vr vss vss sg13_lv_nmos w=0.3u l=15u $ near zero-TC density
 * the span follows vref and the rppd ratio only.
 xmot tl nbias vss vss sg13_lv_nmos w=0.2u l=2u $ 1 uA tail
 xmo1 oa rb tl vss sg13_lv_nmos w=2u l=2u $ pair, feedback side
-xmo2 og vr tl vss sg13_lv_nmos w=2u l=2u $ pair, vref side
+xmo2 ref_x vr tl vss sg13_lv_nmos w=2u l=2u $ pair, vref side
 xmo3 oa oa vdd vdd sg13_lv_pmos w=1u l=2u $ mirror load diode
-xmo4 og oa vdd vdd sg13_lv_pmos w=1u l=2u $ mirror load
-xmrr rb og vdd vdd sg13_lv_pmos w=20u l=5u $ 2 uA into rref, low Vsg for OTA headroom
-xccm og cz cap_cmim w=18u l=18u $ Miller compensation
-xrcz cz rb vss rppd w=0.5u l=60u $ nulling resistor
+xmo4 ref_x oa vdd vdd sg13_lv_pmos w=1u l=2u $ mirror load
+xmrr rb ref_y vdd vdd sg13_lv_pmos w=20u l=5u $ 2 uA into rref, low Vsg for OTA headroom
+xccm ref_x cz cap_cmim w=36u l=36u $ Miller compensation, 1.9 pF for 60 degrees or more
+xrcz cz rb vss rppd w=0.5u l=30u $ nulling resistor, 15.6 kOhm
 xrr0 rb rr1 vss rppd w=0.5u l=27u $ rref segment 1, load unit
 xrr1 rr1 rr2 vss rppd w=0.5u l=27u $ rref segment 2, load unit
 xrr2 rr2 rr3 vss rppd w=0.5u l=27u $ rref segment 3, load unit
@@ -71,7 +73,7 @@ xrr21 rr21 rr22 vss rppd w=0.5u l=27u $ rref segment 22, load unit
 xrr22 rr22 vss vss rppd w=0.5u l=27u $ rref segment 23, load unit
 
 * NMOS reference diode, gates filtered
-xrfo og ogf vss rppd w=0.5u l=400u $ gate filter, 200 kOhm
+xrfo ref_x ogf vss rppd w=0.5u l=400u $ gate filter, 200 kOhm
 xcfo vdd ogf cap_cmim w=26u l=26u $ gate filter, 1 pF
 xmpf ngd ogf vdd vdd sg13_lv_pmos w=20u l=5u $ copy of rref current
 xmnd ngd ngd vss vss sg13_lv_nmos w=6u l=40u ng=40 $ 40 units, DAC reference

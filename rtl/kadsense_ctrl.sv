@@ -2,14 +2,19 @@
 //
 // Frames of 16 clock periods are aligned to the carrier: a frame starts at a rising
 // clock edge that sees car high, and rst_sense resets the sense nodes during its first
-// period. After WAIT_FRAMES frames a successive-approximation search tries each trim bit
+// period. rst_sense stays high through the wait frames, so the carrier-gated switch
+// closes in every low half-period until the first trial. After WAIT_FRAMES frames a
+// successive-approximation search tries each trim bit
 // from the MSB for FRAMES_PER_BIT frames, strobes the comparator at the falling clock
 // edge of the trial's last period and reads the latched result half a period into the
 // next frame. When the LSB is decided, search falls and done rises; the code then stands
-// while frames and reset pulses go on.
+// while frames and reset pulses go on, and hold opens the demodulator for the first
+// two periods of each frame, so every sampled reset level meets 7 high and 7 low
+// carrier half-periods.
 //
 // Clock edges: frame and trial state on the rising edge; trim, search and done on the
-// falling edge (the comparator read); cmp_clk is strobe_q gated with the low clock phase.
+// falling edge (the comparator read); cmp_clk is strobe_q gated with the low clock phase;
+// hold is the rising-edge window of periods 0 and 1 gated with search low.
 
 `timescale 1ns / 1ps
 
@@ -24,6 +29,7 @@ module kadsense_ctrl #(
     output logic [5:0] trim,       // DAC code, offset binary
     output logic       search,     // high until the code stands
     output logic       rst_sense,  // sense-node reset, first period of each frame
+    output logic       hold,       // demodulator open, periods 0 and 1 once the code stands
     output logic       cmp_clk,    // comparator strobe, low clock phase
     output logic       done        // code stands
 );
@@ -41,6 +47,7 @@ module kadsense_ctrl #(
     logic [5:0]        read_oh;    // bit to decide at the next falling edge
     logic              strobe_q;   // last period of a trial
     logic              rst_q;
+    logic              hold_win_q; // periods 0 and 1 of a frame
 
     logic fstart;       // this rising edge starts a frame
     logic trial_last;   // current frame is the last of a trial
@@ -61,8 +68,10 @@ module kadsense_ctrl #(
             read_oh  <= '0;
             strobe_q <= 1'b0;
             rst_q    <= 1'b1;
+            hold_win_q <= 1'b0;
         end else begin
-            rst_q    <= fstart || !started;   // held from reset to the first frame
+            rst_q    <= fstart || !started || waiting;  // held until the first trial
+            hold_win_q <= fstart || (started && per == 4'd0);
             strobe_q <= per == 4'(PERIODS - 2) && trial_last;
             read_oh  <= (fstart && trial_last) ? trial_oh : '0;
             if (fstart) begin
@@ -107,8 +116,11 @@ module kadsense_ctrl #(
         end
     end
 
-    // strobe_q changes only while clk is high, so the gate cannot glitch
+    // strobe_q changes only while clk is high, so the gate cannot glitch. hold_win_q
+    // and search change on opposite clock edges, so their gate cannot glitch either;
+    // in the frame where search falls, hold rises with it half a period late.
     assign cmp_clk   = strobe_q && !clk;
     assign rst_sense = rst_q;
+    assign hold      = hold_win_q && !search;
 
 endmodule

@@ -26,17 +26,17 @@ module kadsense_ctrl_check #(
     localparam int      N_WAIT  = 5;
 
     logic [5:0] trim;
-    logic       search, rst_sense, cmp_clk, done;
+    logic       search, rst_sense, hold, cmp_clk, done;
     logic       cmp;
     // $isunknown of a concatenation of a vector and bits reads 1 in Icarus 13, so test this
-    wire  [9:0] outs = {trim, search, rst_sense, cmp_clk, done};
+    wire [10:0] outs = {trim, search, rst_sense, hold, cmp_clk, done};
 
     int failures = 0;
     int unknowns = 0;
 
     kadsense_ctrl #(.FRAMES_PER_BIT(FPB)) dut (
         .clk, .rst_n, .car, .cmp,
-        .trim, .search, .rst_sense, .cmp_clk, .done
+        .trim, .search, .rst_sense, .hold, .cmp_clk, .done
     );
 
     // comparator stand-in: SR latch, unknown until the first strobe
@@ -66,7 +66,7 @@ module kadsense_ctrl_check #(
         realtime tf;
         if (!rst_n || !f0_known) return 1'b1;
         tf = t - f0;
-        if (tf < T_CLK) return 1'b1;
+        if (tf < N_WAIT * T_FRAME + T_CLK) return 1'b1;   // held through the wait frames
         return (tf - T_FRAME * $floor(tf / T_FRAME)) < T_CLK;
     endfunction
 
@@ -94,6 +94,14 @@ module kadsense_ctrl_check #(
         return t < trial_end(5) + T_CLK / 2;
     endfunction
 
+    // periods 0 and 1 of each frame once search is low
+    function automatic logic exp_hold(realtime t);
+        realtime tf;
+        if (!rst_n || !f0_known || exp_search(t)) return 1'b0;
+        tf = t - f0;
+        return (tf - T_FRAME * $floor(tf / T_FRAME)) < 2 * T_CLK;
+    endfunction
+
     int shown = 0;
 
     task automatic fail(string what);
@@ -111,6 +119,8 @@ module kadsense_ctrl_check #(
             fail($sformatf("rst_sense %b, expected %b", rst_sense, exp_rst_sense(t)));
         if (cmp_clk !== exp_cmp_clk(t))
             fail($sformatf("cmp_clk %b, expected %b", cmp_clk, exp_cmp_clk(t)));
+        if (hold !== exp_hold(t))
+            fail($sformatf("hold %b, expected %b", hold, exp_hold(t)));
         if (search !== exp_search(t))
             fail($sformatf("search %b, expected %b", search, exp_search(t)));
         if (done !== !exp_search(t))
@@ -133,9 +143,9 @@ module kadsense_ctrl_check #(
     always @(negedge rst_n) begin
         if (check_on) begin
             #0.1ns;
-            if (outs !== 10'b100000_1_1_0_0)
-                fail($sformatf("reset state trim %b search %b rst_sense %b cmp_clk %b done %b",
-                               trim, search, rst_sense, cmp_clk, done));
+            if (outs !== 11'b100000_1_1_0_0_0)
+                fail($sformatf("reset state trim %b search %b rst_sense %b hold %b cmp_clk %b done %b",
+                               trim, search, rst_sense, hold, cmp_clk, done));
         end
     end
 
@@ -164,6 +174,22 @@ module kadsense_ctrl_check #(
     end
     always @(negedge rst_n) last_rise = -1.0;
 
+    // hold: never with search high, two periods wide, and seen after each search
+    realtime hold_rise;
+    int      hold_pulses = 0;
+    always @(posedge hold) begin
+        hold_rise = $realtime;
+        if (check_on && rst_n) begin
+            hold_pulses++;
+            if (search !== 1'b0) fail("hold rises with search high");
+        end
+    end
+    always @(negedge hold) begin
+        if (check_on && rst_n && $realtime - hold_rise > 2 * T_CLK)
+            fail($sformatf("hold %0.1f ns wide", $realtime - hold_rise));
+    end
+    always @(negedge rst_n) hold_pulses = 0;
+
     // strobe at a falling clock edge, 250 ns wide
     realtime strobe_rise;
     always @(posedge cmp_clk) begin
@@ -185,6 +211,7 @@ module kadsense_ctrl_check #(
         if (trim !== 6'(exp_final()))
             fail($sformatf("final code %0d, expected %0d", trim, exp_final()));
         if (done !== 1'b1) fail("done low at the end of the case");
+        if (hold_pulses < 2) fail($sformatf("%0d hold pulses after the search", hold_pulses));
     endtask
 
     // the search ends after N_WAIT + 6 FPB frames, read half a period later
@@ -238,7 +265,7 @@ module kadsense_ctrl_tb;
         rst_n = 1'b0;
         check_on = 1'b1;
         #200ns;
-        if (c2.outs !== 10'b100000_1_1_0_0) begin
+        if (c2.outs !== 11'b100000_1_1_0_0_0) begin
             c2.failures++;
             $display("FAIL reset state with no clock: %b", c2.outs);
         end
