@@ -23,10 +23,10 @@ xppn out_p e2_b mid_n vdd sg13_lv_pmos w=8u l=1u
 xnnp out_n e2 mid_p vss sg13_lv_nmos w=4u l=1u
 xpnp out_n e2_b mid_p vdd sg13_lv_pmos w=8u l=1u
 
-* low-pass: 2 x 400k x 4p gives 50 kHz differential
+* low-pass: 2 x 400k and 3.8 pF, about 47 kHz with the comparator
 xrp mid_p lp_p vss rppd w=0.5u l=770u $ 400 kOhm
 xrn mid_n lp_n vss rppd w=0.5u l=770u $ matched to xrp
-xcd lp_p lp_n cap_cmim w=51.6u l=51.6u $ 4 pF differential, 50 kHz
+xcd lp_p lp_n cap_cmim w=50.3u l=50.3u $ 3.8 pF differential; the comparator adds 0.4 pF a side
 * common-mode caps, 0.5 pF each
 xcp lp_p vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, quiet common mode
 xcn lp_n vss cap_cmim w=18.3u l=18.3u $ matched to xcp
