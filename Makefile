@@ -4,18 +4,27 @@ PYTHON ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/kadsense.toml
+CONFIGS := signoff/core.toml signoff/kadsense.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 VVP := build/rtl/kadsense_ctrl_cosim.vvp
 RTL := rtl/kadsense_ctrl_cosim.sv rtl/kadsense_ctrl.sv
 
-.PHONY: all rtl venv test pytest signoff null plot pending clean sweep crossings mismatch-null
+.PHONY: all rtl venv test pytest signoff null plot pending clean sweep crossings mismatch-null core-gds core-png
 
-all: rtl
+all: rtl core-gds
 
 rtl: $(VVP)
 
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s kadsense_ctrl_cosim -o $@ $(RTL)
+
+# The drawn core, built and never committed
+core-gds:
+	$(KLAYOUT) -r scripts/draw_core.py
+
+core-png: core-gds
+	$(KLAYOUT) -r scripts/plot_layout.py
 
 venv: $(VENV)/ok
 
@@ -30,8 +39,8 @@ test: pytest signoff
 pytest: venv
 	$(VPY) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+signoff: rtl core-gds
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Main job: the whole channel nulls +2 fF at typical, with a plot of the search
 null: rtl venv

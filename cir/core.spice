@@ -3,9 +3,4 @@
 xpre sp sn pre_p pre_n nbias vdd vss preamp
 xin pre_p pre_n fb_p fb_n dac_p dac_n o1_p o1_n cm1_ctl cm1_gate pbias vdd vss dda_in
 
-* estimated wire loads, until the core is extracted
-cwsp sp vss 5f
-cwsn sn vss 5f
-cwpp pre_p vss 10f
-cwpn pre_n vss 10f
 .ends core

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and a second set of cases was
-read from the plan later. This table keeps every finding, what was done about it
-and which test or run in this project covers it. Severity is the reviewers' own.
+The plan was reviewed before design work started, a second set of cases was read
+from the plan later, and the plan's changes after the first landing were reviewed
+again (rows 18 to 21). This table keeps every finding, what was done about it and
+which test or run in this project covers it. Severity is the reviewers' own.
 
 .. list-table::
    :header-rows: 1
@@ -123,9 +124,13 @@ and which test or run in this project covers it. Severity is the reviewers' own.
        keeps a sixteenth of it, about 40 nV/rtHz at baseband, twice the
        noise row, and .noise does not see it.
      - serious
-     - Open. The planned fix opens the demodulator during the reset
-       half-period and the high one after it, so 7 high and 7 low remain.
-     - signoff/pending (kT/C noise)
+     - The logic's hold output opens the demodulator's whole switch quad in
+       the reset half-period and the high one after it once the code stands,
+       so each sample meets 7 high and 7 low half-periods. The pedestal
+       benches step one frame's sample and read the filter frame by frame.
+       The model that carries the term is not built yet.
+     - project rows pedestal_sum_hold and pedestal_sum_low; Icarus bench
+       hold checks (tests/rtl); signoff/pending (model)
    * - 17
      - Two frames a bit leave 2 % of a large code step unsettled when the
        filter corner is low, so the search errs just below an upper bit's
@@ -136,3 +141,39 @@ and which test or run in this project covers it. Severity is the reviewers' own.
        (1.336 fF, 0.15 LSB under the level between codes 47 and 48) ended at
        code 48 with -0.053 fF; with three it ends at 47.
      - project row search_mid_ss (bench null_mid at ss_cold)
+   * - 18
+     - The hold cuts each search trial's active filter time from 23.5 to
+       20.75 us, which doubles the unsettled share of a step at ss_cold.
+     - moderate
+     - hold is gated with search low in the logic, so the search runs with
+       the demodulator closed as before. The pedestal benches measure the
+       response with hold low as well as pulsing.
+     - project rows search_mid_ss, pedestal_sum_low; Icarus bench checks
+       that hold never rises while search is high
+   * - 19
+     - An output CMFB loop gain of 30 cannot bring the output common mode
+       within 5 mV of vcmo while the fixed PMOS loads leave about 412 mV of
+       open-loop error at ss_cold.
+     - moderate
+     - The PMOS loads are mirrored from one driver finger a side, so they
+       follow the drivers' current, and the CMFB adds its current at that
+       mirror's diode (dc loop gain about 250).
+     - project row output_cm (bench outcm); row pm_cmfb
+   * - 20
+     - One pedestal share cannot scale the kT/C noise; a sample's response
+       spreads over the frames after it as the dc path lets go.
+     - moderate
+     - The pedestal benches record the response frame by frame over 8
+       frames (resp_0 to resp_7) with their sum. The model is to apply
+       that response to each reset sample.
+     - benches pedestal_hold and pedestal_low; signoff/pending (model)
+   * - 21
+     - A minimum reset switch is slow under mismatch at ss_cold and needs
+       about 10 frames to bring a node from the supply ramp's 0.3 V.
+     - moderate
+     - The switch is the kit's minimum (0.15 um by 0.13 um) with its nwell at
+       vrst, and rst_sense stays high through the wait frames so that the
+       carrier-gated switch closes in every low half-period until the first
+       trial.
+     - make mismatch-null at tt and ss_cold; rows residual_pos and
+       residual_neg; Icarus bench rst_sense checks
