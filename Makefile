@@ -43,7 +43,8 @@ signoff: rtl core-gds
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Main job: the whole channel nulls +2 fF at typical, with a plot of the search
-null: rtl venv
+null: rtl venv core-gds
+	@echo "null: the whole channel nulls +2 fF at tt with the core extracted (about 10 minutes of CPU)"
 	signoff sim $(CONFIG) null_pos --corner tt
 	$(VPY) scripts/plot_search.py build/signoff/kadsense.sim.null_pos/spec/null_pos/tt doc/null_pos_tt.png
 

@@ -130,8 +130,109 @@ covers both.
 Sense nodes off vrst at ff_hot
 ------------------------------
 At ff_hot the ac, noise, stab and trim benches put each sense node 14.3 mV below
-vrst, and the node check voids them. The preamp input pair's gate current, about
-14 pA, flows through the benches' 1 GOhm return; removing the reset switch moved
-the node by less than 1 mV. In the channel the reset restores the node every
-frame, so it drifts only about 0.4 mV. The fix is open and the rows stand in
-signoff/pending.
+vrst, and the node check voided them. The preamp input pair's gate current,
+about 14 pA, flows through the benches' 1 GOhm return. In the channel the reset
+restores the node every frame. The return's far end is now held by a bench
+servo (bench/dcreturn.inc) at vrst plus 1000 times the node's error, low-passed
+at 1.6 mHz, so the node sits within 0.03 mV of vrst while the return stays a
+plain noisy 1 GOhm above 1 Hz.
+
+Output common mode off
+----------------------
+The output CMFB steered only 40 uA of fixed PMOS loads, while the drivers'
+current moves from 72 to 108 uA over the corners, so the output common mode sat
+32 to 165 mV from vcmo. The loads are now mirrored from one driver finger a side
+and the CMFB adds its current at that mirror's diode, which leaves about 1 mV. A
+replica half a driver finger wide carried 85 to 98 % of its share (narrow-width
+effect), so the replica is a whole driver finger and every mirror keeps equal
+finger widths. Long-L loads hung directly on the CMFB node gave 36 to 39 degrees
+of margin; the main loads now sit behind an RC and short-L loads carry the CMFB
+at high frequency. With short-L drivers the gain fell to 38.44 dB at ff_hot, so
+the drivers and main loads are L = 2 um.
+
+Comparator offset
+-----------------
+The StrongARM's 8u/1u pair and minimum regenerative devices spread 4.3 to
+5.4 mV sigma at the filter output, which sets most of the residual under
+mismatch. Two resistively loaded gain stages now sit ahead of the latch, the
+first a 24u/4u pair in weak inversion, and the spread is 0.54 mV sigma. With a
+single stage the latch's tail kick dropped that stage's outputs by 0.17 V, which
+put its input pair in triode at ff_hot with lp at 0.6 V and kicked lp by 97 uV;
+the second stage now takes the kick, and lp moves about 1.5 uV.
+
+Filter corner under the comparator's load
+-----------------------------------------
+The comparator's first stage adds about 0.4 pF a side to the filter, which
+moved its corner from 47.3 to 45.0 kHz at tt and 37.6 kHz at ss_cold. The
+differential capacitor is now 3.8 pF.
+
+Integrator phase margin
+-----------------------
+The new probe around the dc path's integrator read 13 degrees at tt and 7 at
+ff_hot. The offset amplifier's 20 kOhm nulling resistor put the Miller zero
+below its second stage's pole once the 21.6 pF integrating capacitor loads the
+output. A 3 pF Miller capacitor with 50 kOhm gives 69 to 93 degrees. The DAC's
+reference amplifier read 52 degrees; 1.9 pF with 15.6 kOhm gives 64.
+
+Preamp and DDA gain drift
+-------------------------
+The channel gain read 41.08 dB at ss_cold and 38.61 dB at ff_hot. Most of the
+drift came from the DDA, not the preamp. The dc path's injector pushed about
+7.4 uA into vcmi and starved its replica diode, so the feedback pair's gates sat
+0.13 V above the main pair's with their tails near triode. The vrst replica held
+the input pair's Vds between 0.147 and 0.20 V, and the pair's gds is about a
+third of the preamp's output conductance. Both replicas are now whole preamp
+load fingers on whole nbias units, and the vcmi replica counts the injector's
+current. A single 6.28 um finger mirrored from the 2 um unit carried 16 % more
+than its width ratio, so mirrors use whole unit fingers.
+
+Bent rppd length
+----------------
+A bent rppd drawn by the PCell is simulated with its segment length l, its bend
+count b and ps, and a schematic that gave Magic's total length read 3.6 to 8.5 %
+short. The schematic now carries the PCell's l, b and ps.
+
+Extracted preamp pole
+---------------------
+The first layout put the preamp's output pole at 218 MHz, through drain stripes,
+tail risers and neighbouring tracks. Sources now sit on a Metal1 bar under each
+pair, tracks are spaced and the tail current is 114 uA, which gives about
+287 MHz at tt extracted.
+
+Input pair against the node capacitance
+---------------------------------------
+make sweep shows the capacitance-referred noise of the loaded preamp falling
+with the input pair's width down to 20 um, because the weak-inversion pair's gm
+hardly grows with width while its capacitance does. The 120 um pair's input
+capacitance, Miller term included, is about 444 fF against 145 fF of sensor and
+wiring, where the specification asks them to match. Three attempts at the
+matched width, 40 um (ng 4), were run on the schematic at tt, ss_cold and
+ff_hot with the ac bench:
+
+1. The 40 um pair alone: gain 38.54, 38.99 and 37.91 dB, 1.5 dB below the row's
+   centre, because the pair runs three times denser and its gm per current
+   falls.
+2. Loads narrowed to 1.8 um to restore the gain: 39.44 dB at tt and 38.62 dB at
+   ff_hot, and the channel's operating point failed at ss_cold. The pair's
+   larger Vgs drops the preamp tail to 0.157 V, and the DDA's PMOS tails keep
+   0.12 to 0.15 V at 1.08 V.
+3. The vrst replica's drop cut from 0.2 to 0.15 V to return that headroom: the
+   operating point converged everywhere, but the gain spread to 39.79, 38.95
+   and 37.08 dB, because the pair's gds then moves with the corner.
+
+The 120 um pair stays, and the item is listed in signoff/pending. A matched
+pair needs more headroom at 1.08 V than this preamp and its PMOS DDA pairs
+leave, for example a lower preamp output with NMOS DDA pairs.
+
+Reset settling at ss_cold
+-------------------------
+The pedestal bench without the hold read a sum of 4.17 mV/mV at ss_cold against
+6.03 at tt and 5.64 at ff_hot, below its 4.2 to 8.9 window (signoff run, bench
+pedestal_low). The bench takes its node step away in the middle of the next
+reset's gated window, and at ss_cold the kit's minimum switch (0.15 um by
+0.13 um, nwell at vrst) leaves 23 % of the 0.84 mV step on the node after the
+window, with a time constant near 0.2 us, so the frame after the sample reads
+-0.19 mV at the node and half the response. A switch of twice the width left
+21 % and raised the sum to 4.89 (a hand run of the same bench at ss_cold), so
+the width alone does not set the settling and the minimum switch was kept. The
+cause is open and the row stands in signoff/pending.

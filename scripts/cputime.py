@@ -8,7 +8,7 @@ import pathlib
 import re
 import sys
 
-BENCHES = ("null_pos", "null_neg", "null_mid", "supply")
+BENCHES = ("null_pos", "null_neg", "null_mid", "supply", "pedestal_hold", "pedestal_low")
 PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 
 

@@ -2,7 +2,7 @@
 
 For each width the preamp is rewritten with that input pair (10 um fingers) into
 build/sweep/, a copy of the channel's configuration points at it, and bench sweep
-runs at tt through the whole small-signal channel. The capacitance noise is the
+runs at tt through the whole small-signal channel on the schematic. The capacitance noise is the
 input-referred noise times the node's whole capacitance over the 1.2 V carrier,
 so it counts the Miller capacitance of the loaded pair as well as its Cgs.
 Writes doc/input_sweep.png and doc/input_sweep.rst.
@@ -13,9 +13,11 @@ import re
 import subprocess
 import sys
 
+from configcopy import write_copy
+
 WIDTHS_UM = [20, 40, 60, 80, 100, 120, 160, 200, 280, 400]
 FINGER_UM = 10
-CONFIG = "signoff/kadsense.toml"
+SWEEP_BENCH = '\n[[bench]]\nname = "sweep"\ndeck = "bench/sweep.sp"\npost = "python3 scripts/nodecheck.py"\n'
 PREAMP = "cir/preamp.spice"
 OUT = "build/sweep"
 EXTERNAL_FF = 145.0   # sensor 40 fF, interconnect 100 fF, estimated wire 5 fF
@@ -49,20 +51,18 @@ def figures(text):
     return found
 
 
-def run_width(width, preamp_text, config_text):
+def run_width(width, preamp_text):
     folder = os.path.join(OUT, f"w{width:g}")
     os.makedirs(folder, exist_ok=True)
     netlist = os.path.join(folder, "preamp.spice")
     with open(netlist, "w") as handle:
         handle.write(with_width(preamp_text, width))
-    config = os.path.join(folder, "sweep.toml")
-    text = config_text.replace(f'schematic = "{PREAMP}"', f'schematic = "{netlist}"')
-    if netlist not in text:
-        raise SweepError(f"{CONFIG} lists no preamp schematic {PREAMP}")
-    text += '\n[[bench]]\nname = "sweep"\ndeck = "bench/sweep.sp"\npost = "python3 scripts/nodecheck.py"\n'
-    with open(config, "w") as handle:
-        handle.write(text)
-    command = ["signoff", "sim", config, "sweep", "--corner", "tt", "--out", os.path.join(folder, "run")]
+    try:
+        config = write_copy(os.path.join(folder, "sweep.toml"), SWEEP_BENCH,
+                            {f'schematic = "{PREAMP}"': f'schematic = "{netlist}"'})
+    except ValueError as error:
+        raise SweepError(str(error)) from None
+    command = ["signoff", "sim", config, "sweep", "--corner", "tt", "--schematic", "--out", os.path.join(folder, "run")]
     done = subprocess.run(command, capture_output=True, text=True)
     log = os.path.join(folder, "run", "spec", "sweep", "tt", "run.log")
     try:
@@ -78,14 +78,12 @@ def run_width(width, preamp_text, config_text):
 def main(argv):
     with open(PREAMP) as handle:
         preamp_text = handle.read()
-    with open(CONFIG) as handle:
-        config_text = handle.read()
     try:
         chosen = pair_width(preamp_text)
         widths = sorted(set(WIDTHS_UM + [chosen]))
         rows = []
         for width in widths:
-            result = run_width(width, preamp_text, config_text)
+            result = run_width(width, preamp_text)
             result["width"] = width
             result["cin_ff"] = result["ctot_ff"] - EXTERNAL_FF
             rows.append(result)
@@ -126,8 +124,11 @@ def write_table(rows, chosen, best):
         mark = " (chosen)" if row["width"] == chosen else ""
         lines.append(f"{row['width']:<8g} {row['ctot_ff']:<10.0f} {row['cin_ff']:<10.0f} "
                      f"{row['vn_nv']:<12.2f} {row['cn_af']:<12.4f}{mark}")
+    matched = min(rows, key=lambda row: abs(row["cin_ff"] - EXTERNAL_FF))
     lines += ["======== ========== ========== ============ ============", "",
-              f"The least capacitance noise of the sweep is at {best['width']:g} um.", ""]
+              f"The least capacitance noise of the sweep is at {best['width']:g} um. The input",
+              f"capacitance is closest to the {EXTERNAL_FF:g} fF of sensor and wiring at {matched['width']:g} um,",
+              f"and the chosen width is {chosen:g} um.", ""]
     with open("doc/input_sweep.rst", "w") as handle:
         handle.write("\n".join(lines))
 
@@ -136,6 +137,7 @@ def plot(rows, chosen):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 
     widths = [row["width"] for row in rows]
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
@@ -144,12 +146,15 @@ def plot(rows, chosen):
     axis.plot([chosen], [at["cn_af"] * 1e3], "o", markersize=11, markerfacecolor="none", color="tab:red",
               label=f"chosen, {chosen:g} um")
     axis.set_xscale("log")
+    axis.set_xticks([20, 40, 60, 100, 200, 400])
+    axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_xlabel("input pair width (um), L 0.4 um")
     axis.set_ylabel("capacitance noise (zF/rtHz)")
     side = axis.twinx()
     side.plot(widths, [row["cin_ff"] for row in rows], "s--", color="tab:gray", markersize=3)
     side.axhline(EXTERNAL_FF, color="tab:gray", linewidth=0.8)
-    side.set_ylabel("input capacitance (fF), line: sensor and wiring", color="tab:gray")
+    side.set_ylabel("input capacitance (fF)", color="tab:gray")
     axis.legend(loc="upper center", fontsize=8)
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()

@@ -95,12 +95,21 @@ the pending list.
 
 | Cell | Design |
 |---|---|
-| reset_sw | one minimum PMOS per node, nwell at vdd |
-| preamp | NMOS pair (120u/0.4u, weak inversion) with diode-connected NMOS loads, 96 uA, gain 3.6 |
+| reset_sw | the kit's minimum PMOS (0.15 um by 0.13 um) per node, nwell at vrst |
+| preamp | NMOS pair (120u/0.4u, near weak inversion) with diode-connected NMOS loads, 114 uA tail, 15 uA PMOS bleed a side, gain 4.4 |
 | dda_in | main, feedback and trim PMOS pairs into NMOS loads with a resistive CMFB |
-| dda_out | class-A second stage with Miller compensation and output CMFB to vcmo |
-| dda_fb | rppd divider (beta 1/25) and the dc path: two-stage offset amplifier integrating on cap_cmim, and a degenerated injector into fb |
+| dda_out | class-A second stage with Miller compensation; PMOS loads mirrored from one driver finger a side, with the output CMFB adding its current at that mirror |
+| dda_fb | rppd divider (beta 1/25) and the dc path: two-stage offset amplifier integrating on 21.6 pF of cap_cmim, and a degenerated injector into fb |
 | trim_dac | 6-bit binary current steering, half-LSB rounding source, full scale set by an rppd ratio against a near zero-TC vref, commutating quad |
-| demod | transmission-gate quad of L = 1 um, 2 x 400 kOhm rppd and 4 pF cap_cmim (50 kHz) |
-| comparator | StrongARM with 8u/1u input pair, buffered NAND SR latch |
-| bias | nbias and pbias mirrors, a preamp replica for vrst (input pair Vds 0.2 V) and vcmi, an rppd divider for vcmo |
+| demod | transmission-gate quad of L = 1 um, opened whole while hold is high, 2 x 400 kOhm rppd and 3.8 pF cap_cmim (47 kHz with the comparator's load) |
+| comparator | two resistively loaded gain stages (the first a 24u/4u pair) ahead of a StrongARM and a buffered NAND SR latch |
+| bias | nbias and pbias mirrors, replicas of whole preamp fingers for vrst (input pair Vds 0.2 V) and vcmi, an rppd divider for vcmo |
+| core | preamp and dda_in, drawn by scripts/draw_core.py: ABBA input, main and feedback pairs with dummies, interdigitated loads, one guard ring |
+
+![the drawn core](doc/core_layout.png)
+
+The core is drawn from the kit's SG13_dev PCells by one KLayout script and
+extracted (capacitance only) by signoff, whose netlist replaces cir/core.spice in
+every bench of the channel. The GDS is built by `make core-gds` and never
+committed. signoff/core.toml holds the drawn core alone: DRC, LVS, extraction
+and its input-referred noise row.
