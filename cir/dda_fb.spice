@@ -12,8 +12,8 @@ xr2n fb_n vcmi vss rppd w=1u l=40u $ matched to xr2p
 * integrator; input resistors carry the whole output swing
 xrip sense_p im vss rppd w=0.5u l=6160u $ 3.2 MOhm, takes the whole output swing
 xrin sense_n ip vss rppd w=0.5u l=6160u $ matched to xrip
-xcip im int_y cap_cmim w=120u l=120u $ 21.6 pF, centres the 10 kHz corner over corners
-xcin ip vcmi cap_cmim w=120u l=120u $ matched to xcip
+xcip im int_y cap_cmim w=124u l=124u $ 23 pF, holds the corner under 14 kHz at ff 1.32 V -20 C (make crossings)
+xcin ip vcmi cap_cmim w=124u l=124u $ matched to xcip
 
 * offset amplifier, two stages for dc gain, 8 uA
 xot ot pbias vdd vdd sg13_lv_pmos w=3.2u l=2u $ tail, 4 uA
