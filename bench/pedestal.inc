@@ -2,9 +2,10 @@
 * Bench clocks stand in for the logic. rst_sense is held through the first five
 * frames, as the logic holds it, then pulses in the first period of each frame;
 * hold pulses in the first two periods when holdon is 1. At the release of frame
-* 12's reset (97 us) each sense node steps by about 0.5 mV, in opposite signs,
+* 12's reset (97 us) each sense node steps by about 0.4 mV, in opposite signs,
 * through 0.5 fF from a bench source, which returns to zero while frame 13's reset
-* holds the nodes, so the step lasts exactly one frame as a kT/C sample does.
+* holds the nodes, so the step lasts one frame as a kT/C sample does. The post
+* script divides by the node step it measures.
 * The trim code is 32 and search is low.
 
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -24,7 +25,7 @@ rrs rs_src rst_sense 200
 vho ho_src 0 pulse(0 {vdd*holdon} 48.5u 1n 1n 999n 8u)
 rho ho_src hold 200
 
-* one frame's sample, 1 mV differential
+* one frame's sample, about 0.85 mV differential
 vped ped 0 pwl(0 0 97.005u 0 97.010u 0.55 104.75u 0.55 104.755u 0)
 eped ped_n 0 ped 0 -1
 cpp ped sp 0.5f

@@ -29,24 +29,26 @@ which test or run in this project covers it. Severity is the reviewers' own.
      - With no dc path the small-signal benches bias the sense nodes wherever
        the off switch or the gate current puts them.
      - serious
-     - Each node returns to vrst through 1 GOhm in the ac, noise, stab, trim and
-       offset benches, and scripts/nodecheck.py fails a run whose node lies more
-       than 10 mV from vrst.
-     - the post of those five benches; tests/test_nodecheck.py
+     - Each node returns to vrst through 1 GOhm in the ac, noise, stab, trim,
+       offset and outcm benches, and scripts/nodecheck.py fails a run whose node
+       lies more than 10 mV from vrst. The return's far end is held by a
+       sub-hertz bench servo (bench/dcreturn.inc), because the input pair's
+       gate current of about 14 pA at ff_hot would drop 14 mV across it.
+     - the post of those benches; tests/test_nodecheck.py
    * - 3
      - Short demodulator switches are off at 0.55 V at ss_cold, which drops the
        filter corner near 20 kHz.
      - serious
      - Transmission gates of L = 1 um, whose threshold is lower. The filter
-       reads 39.3 kHz at ss_cold.
-     - row filter at every corner
+       capacitor is 3.8 pF, because the comparator's first stage loads it.
+     - row filter at every corner; make crossings
    * - 4
      - The dc path cannot absorb the preamp offset times four plus the dc of
        the one-sided node waveform.
      - serious
      - A two-stage offset amplifier and a degenerated injector give a larger
-       range. The offset row reads 2.24 mV (|mean| + 3 sigma of 30 samples).
-     - row offset (30 samples)
+       range.
+     - row offset (30 samples); make mismatch-null
    * - 5
      - An undegenerated offset amplifier slews too slowly after the supply ramp,
        and a strobe at the ripple's peak costs up to one LSB.
@@ -96,8 +98,9 @@ which test or run in this project covers it. Severity is the reviewers' own.
      - Ctot left out the input pair's Miller capacitance, so every fF
        conversion was optimistic.
      - moderate
-     - Benches convert with the gains they measure (trim, null).
-     - rows trim_span_pos, trim_span_neg
+     - Benches convert with the gains they measure (trim, null). make sweep
+       counts the node's whole capacitance from the loaded preamp's ac gain.
+     - rows trim_span_pos, trim_span_neg; make sweep (doc/input_sweep.rst)
    * - 13
      - A model built from the 1 MHz gain and an ideal demodulator reads 4-9 %
        high.
@@ -113,11 +116,12 @@ which test or run in this project covers it. Severity is the reviewers' own.
    * - 15
      - A fixed vrst has no valid value across the corners.
      - moderate
-     - vrst comes from a preamp replica that holds the input pair's Vds near
-       0.2 V. It reads 0.63 V at tt and 0.56 V at ss_cold, lower than planned,
-       because the input pair runs in weak inversion, so the reset switch's
-       nwell is tied to vrst to keep it on at ss_cold.
-     - row drift; rows residual_pos and residual_neg at ss_cold
+     - vrst comes from a replica of one preamp load finger and one input
+       finger that holds the input pair's Vds near 0.2 V. It is lower than
+       planned, because the input pair runs near weak inversion, so the reset
+       switch's nwell is tied to vrst to keep it on at ss_cold.
+     - row drift; rows residual_pos and residual_neg at ss_cold; make
+       crossings at ff 1.08 V 85 C
    * - 16
      - The reset samples kT/C noise of about 158 uV differential each frame.
        With 8 high and 7 low half-periods after the reset the demodulator

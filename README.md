@@ -67,17 +67,29 @@ Two commands do all the set-up on a fresh machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make null` | builds the logic, runs the whole channel nulling +2 fF at tt (about 8 minutes of CPU) and plots the search into doc/null_pos_tt.png |
-| `make test` | builds the logic, runs the unit tests, then `signoff run signoff/kadsense.toml` |
+| `make null` | builds the logic and the core's GDS, runs the whole channel nulling +2 fF at tt with the core extracted (about 10 minutes of CPU) and plots the search into doc/null_pos_tt.png |
+| `make test` | builds the logic and the core's GDS, runs the unit tests, then `signoff run` on signoff/core.toml and signoff/kadsense.toml |
 
 `.ci/run` installs what the tests need and calls `make test`, then prints the
-open items in signoff/pending and the CPU time of each whole-channel run.
+open items in signoff/pending, the CPU time of each whole-channel run and its own
+wall time.
+
+Records too long for CI are make targets. Each says what it runs before it
+starts and writes its table into doc/, misses included:
+
+| Command | Record |
+|---|---|
+| `make sweep` | input pair width against capacitance-referred noise at tt, doc/input_sweep.rst and .png (about a minute) |
+| `make crossings` | each block's short bench at ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -20 C and tt with the passives at wcs and bcs, doc/crossings.rst (a few minutes) |
+| `make mismatch-null` | null_pos and null_neg on 8 fixed-seed mismatch samples at tt and ss_cold, doc/mismatch_null.rst (about 45 minutes on 8 cores) |
+| `make core-gds`, `make core-png` | the core's GDS in build/gds, and doc/core_layout.png |
 
 The project needs these tools on the machine: `signoff`, the project's sign-off
-command, ngspice 45 with XSPICE and d_cosim (ivlng), Icarus Verilog, Python 3
-and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from
-`signoff run` is signed off; SIGNOFF OPEN means that every failing item is on
-the pending list.
+command, ngspice 45 with XSPICE and d_cosim (ivlng), Icarus Verilog, KLayout,
+Magic and Netgen (for signoff's DRC, LVS and extraction), Python 3 and the IHP
+SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run`
+is signed off; SIGNOFF OPEN means that every failing item is on the pending
+list.
 
 ## Layout of the project
 
@@ -86,10 +98,10 @@ the pending list.
 | cir/ | one block a file, hand-written SPICE: reset_sw, preamp, dda_in, dda_out, dda_fb, trim_dac, demod, comparator, bias, the core (preamp and dda_in) and the channel kadsense |
 | rtl/ | kadsense_ctrl (frame timing and search) and its d_cosim wrapper |
 | bench/ | ngspice decks, one per bench, the sensor model, the clocks and the logic harness |
-| scripts/ | figure extraction (node check, phase margin, residual), the logic bench, plots |
-| tests/ | pytest tests of the scripts; tests/rtl holds the Icarus bench of the logic |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the design review table and the notes on design failures |
+| scripts/ | figure extraction (node check, phase margin, residual, pedestal), the logic bench, the core's layout, the record targets, plots |
+| tests/ | pytest tests of the scripts; tests/rtl holds the Icarus bench of the logic, tests/faults the planted faults |
+| signoff/ | the locked limits, the channel's configuration, the drawn core's configuration and the pending list |
+| doc/ | the design review table, the notes on design failures, the records of the make targets and the plots |
 
 ## Blocks
 
