@@ -48,7 +48,7 @@ which test or run in this project covers it. Severity is the reviewers' own.
      - serious
      - A two-stage offset amplifier and a degenerated injector give a larger
        range.
-     - row offset (30 samples); make mismatch-null
+     - row offset (30 samples); make mismatch-null (built, not yet recorded)
    * - 5
      - An undegenerated offset amplifier slews too slowly after the supply ramp,
        and a strobe at the ripple's peak costs up to one LSB.
@@ -179,5 +179,5 @@ which test or run in this project covers it. Severity is the reviewers' own.
        vrst, and rst_sense stays high through the wait frames so that the
        carrier-gated switch closes in every low half-period until the first
        trial.
-     - make mismatch-null at tt and ss_cold; rows residual_pos and
-       residual_neg; Icarus bench rst_sense checks
+     - rows residual_pos and residual_neg; Icarus bench rst_sense checks;
+       make mismatch-null at tt and ss_cold (built, not yet recorded)

@@ -8,7 +8,7 @@ and at start-up a successive-approximation search trims the sensor's imbalance
 out through a commutated DAC.
 
 ```
- sensor (bench)        core
+ sensor (bench)        core (drawn)
  car_p -|Ca|-+- sp -+--> preamp --pre--> dda_in --o1--> dda_out --out--+--> demod + RC --lp--> comparator --cmp--> kadsense_ctrl
  car_n -|Cb|-+      |                     ^     ^                      |       ^ chop                ^ cmp_clk           |
  car_p -|Cc|-+- sn -+                  fb |     | dac                  |                                                 |
@@ -18,46 +18,65 @@ out through a commutated DAC.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), on sg13_lv devices
-with estimated wire loads, from the runs named in the last column. `signoff run`
-is the whole configuration `signoff/kadsense.toml`; `signoff sim BENCH` is one
-bench at the corners given.
+Every figure below is from the last `signoff run` of .ci/run on a clean clone
+(SIGNOFF OPEN for signoff/kadsense.toml, SIGNOFF PASS for signoff/core.toml). The
+channel's benches simulate the drawn core from its extraction (capacitance only)
+and every other block from its schematic, with estimated wire loads on the DDA
+outputs; the core's own row comes from the extraction alone. A row marked
+(project) is the project's own; the others are the specification's.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| null_tt_pos, residual_pos: residual after +2 fF (fF) | +-0.1 | -0.013 | 0.030 | -0.027 | signoff run, bench null_pos |
-| null_tt_neg, residual_neg: residual after -2 fF (fF) | +-0.1 | -0.046 | -0.038 | 0.037 | signoff run, bench null_neg |
-| search_mid_ss: final code for 1.336 fF (project row) | 47 | | 47 | | signoff run, bench null_mid |
-| gain: sense nodes to DDA output at 1 MHz (dB) | 38.5 to 41.5 | 39.93 | 41.08 | 38.73 * | signoff run, bench ac |
-| bandwidth: upper -3 dB (MHz) | 5 or more | 12.5 | 10.2 | 14.7 * | signoff run, bench ac |
-| highpass: dc path corner (kHz) | 7 to 14 | 12.3 | 11.2 | 13.6 * | signoff run, bench ac |
-| noise at 1 MHz, input-referred, .noise estimate (nV/rtHz) | 20 or less | 9.78 | 8.59 | 11.40 * | signoff run, bench noise |
-| offset: DDA output, \|mean\|+3 sigma, 30 samples (mV) | 10 or less | 2.24 | | | signoff run, bench offset |
-| drift: sense node over one frame (mV) | 10 or less | | | 1.05 | signoff run, bench drift |
-| supply current (mA) | 1.0 or less | 0.475 | | | signoff run, bench supply |
-| filter corner (kHz) | 35 to 65 | 47.3 | 39.3 | 57.7 | signoff run, bench filter |
-| trim span at code 63 / code 0 (fF) | 2.6 or more | 2.84 | 2.71 | 3.07 * | signoff run, bench trim |
-| phase margin, gain / servo / least CMFB (deg) | 45 or more | 83.6 / 82.5 / 84.4 | 85.2 / 82.1 / 90.9 | not computed * | signoff run, bench stab |
-| logic unknowns after reset | 0 | 0 | | | signoff run, bench logic (Icarus) |
+| residual after +2 fF (fF), null_tt_pos and residual_pos | +-0.1 | -0.032 | 0.045 | -0.040 | null_pos |
+| residual after -2 fF (fF), null_tt_neg and residual_neg | +-0.1 | 0.026 | -0.052 | 0.037 | null_neg |
+| final code for 1.839 fF, search_mid_ss (project) | 47 | | 47 | | null_mid |
+| gain, sense nodes to DDA output at 1 MHz (dB) | 38.5 to 41.5 | 40.09 | 40.65 | 39.46 | ac |
+| bandwidth, upper -3 dB (MHz) | 5 or more | 10.1 | 8.9 | 11.3 | ac |
+| highpass, dc path corner (kHz) | 7 to 14 | 10.4 | 9.6 | 11.2 | ac |
+| noise at 1 MHz, input-referred, .noise estimate (nV/rtHz) | 20 or less | 10.3 | 9.2 | 11.6 | noise |
+| offset, DDA output, \|mean\| + 3 sigma of 30 samples (mV) | 10 or less | 2.90 | | | offset |
+| drift, sense node over one frame (mV) | 10 or less | | | 0.010 | drift |
+| supply current (mA) | 1.0 or less | 0.682 | | | supply |
+| filter corner (kHz) | 35 to 65 | 47.3 | 39.5 | 57.1 | filter |
+| trim span at code 63 (fF); code 0 is its negative | 2.6 or more | 3.66 | 3.73 | 3.67 | trim |
+| phase margin, gain loop / dc servo / least CMFB (deg) | 45 or more | 84.2 / 82.4 / 71.7 | 81.4 / 81.4 / 70.0 | 83.0 / 83.0 / 68.8 | stab |
+| phase margin, integrator pm_int / reference amplifier pm_ref (deg) | 45 or more | 89.5 / 63.9 | 108.4 / 65.0 | 68.9 / 64.9 | stab |
+| output common mode less vcmo, output_cm (mV, project) | +-5 | 0.54 | -0.31 | 1.32 | outcm |
+| comparator offset, \|mean\| + 3 sigma of 30 samples (mV, project) | 2.5 or less | 1.50 | | | comparator |
+| comparator resolve time at 1 mV (ns, project) | 100 or less | 0.54 | 0.69 | 0.45 | comparator |
+| comparator kick on the filter output (uV, project) | 10 or less | 1.6 | 1.5 | 1.6 | comparator |
+| one reset sample's response summed over 8 frames, hold pulsing (mV/mV, project) | +-0.16 | -0.045 | -0.130 | -0.022 | pedestal_hold |
+| the same with hold low, as during the search (mV/mV, project) | 4.2 to 8.9 | 6.03 | 4.17, missed | 5.64 | pedestal_low |
+| core alone, input-referred noise at 1 MHz, extracted (nV/rtHz, core.toml) | 15 or less | 9.73 | 8.59 | 11.08 | core_noise |
+| logic unknowns after reset | 0 | 0 | | | logic (Icarus) |
 
-A star marks a figure that the deck printed but that does not count: at ff_hot
-the input pair's gate current (about 14 pA) holds each sense node 14.3 mV below
-vrst through the benches' 1 GOhm return, and the node check voids those runs.
-These rows, the model's agreement, the logic's bench around the model and its
-flow are open and listed in signoff/pending, with every part not yet built. The
-verdict of `signoff run` is SIGNOFF OPEN. The noise figure is an estimate from
-.noise, which sees neither the reset's sampled kT/C noise nor the DAC's
-low-frequency noise moved to the carrier.
+The model's agreement, the logic's bench around the model and its flow are not
+built yet and stand in signoff/pending with the pedestal row missed at ss_cold,
+so the verdict is SIGNOFF OPEN. The noise figures are estimates from .noise,
+which sees neither the reset's sampled kT/C noise nor the DAC's low-frequency
+noise moved to the carrier; the pedestal rows bound the first. Each
+whole-channel run took 14 to 16 minutes of CPU in that CI run, with eight runs
+at once on eight cores, and CI took 22 minutes of wall time.
+
+The limits of the two pedestal rows come from the plan's arithmetic. A reset's
+kT/C sample of 158 uV differential, held for one 8 us frame, gives about
+6.3 nV/rtHz at baseband dc, input-referred, for each mV/mV of summed response
+at the 40 dB gain; 0.16 mV/mV keeps the held sample within the noise budget's
+1 nV/rtHz for reset and leakage. With hold low, 8 high and 7 low half-periods
+leave a sixteenth of the gain, 5.3 to 7.5 mV/mV over the gain row, and the
+window allows 0.8 to 1.2 times that.
 
 The search rounds: while search is high a half-LSB source in the DAC pulls every
 decision half an LSB low, so the code lands within half an LSB of the imbalance.
 Each trim bit is tried for three frames (24 us), so the search takes 23 frames
-and the code stands at 184.75 us after reset.
+and the code stands at 184.75 us after reset. From then on the logic's hold
+output opens the demodulator during the reset half-period and the high one after
+it, so every sampled reset level meets 7 high and 7 low half-periods.
 
 ![search at +2 fF, tt](doc/null_pos_tt.png)
 
-The plot is generated by `make null` (scripts/plot_search.py) from the null_pos
-run at tt: the trim code during the search (grey while search is high), and the
+The plot is generated by `make null` (scripts/plot_search.py); this one is from
+the null_pos run at tt of the CI run above: the trim code during the search (grey while search is high), and the
 filter output, which settles to the residual and then answers the 0.4 fF
 reference step at 209 us.
 
