@@ -1,8 +1,10 @@
 * preamp: sense-node preamplifier, gain 4.4
 .subckt preamp sp sn pre_p pre_n nbias vdd vss
 
-* input pair; weak inversion, gate capacitance near the node's own
-xm1 pre_n sp tail vss sg13_lv_nmos w=120u l=0.4u ng=12 $ Cgs about 115 fF, matched to sensor and wiring
+* input pair; near weak inversion. Its input capacitance, Miller term included,
+* is about 435 fF, three times the sensor and wiring (make sweep); the matched
+* 40 um pair lost the headroom at ss_cold (doc/failures.rst).
+xm1 pre_n sp tail vss sg13_lv_nmos w=120u l=0.4u ng=12 $ low noise per current; wide for low offset
 xm2 pre_p sn tail vss sg13_lv_nmos w=120u l=0.4u ng=12 $ matched to xm1
 
 * diode loads at 42 uA; the gain is the pair's gm over the loads' gm + gmb and the
