@@ -44,23 +44,31 @@ signoff: rtl core-gds
 
 # Main job: the whole channel nulls +2 fF at typical, with a plot of the search
 null: rtl venv core-gds
-	@echo "null: the whole channel nulls +2 fF at tt with the core extracted (about 10 minutes of CPU)"
-	signoff sim $(CONFIG) null_pos --corner tt
-	$(VPY) scripts/plot_search.py build/signoff/kadsense.sim.null_pos/spec/null_pos/tt doc/null_pos_tt.png
+	@echo "null: bench null_pos at tt, the whole channel with the core extracted and the logic"
+	@echo "  under d_cosim, searching out +2 fF (one run, about 12 minutes); signoff prints the"
+	@echo "  residual and the code when it ends"
+	signoff sim $(CONFIG) null_pos --corner tt --out build/null
+	$(VPY) scripts/plot_search.py build/null/spec/null_pos/tt doc/null_pos_tt.png
+	@echo "null: the figures above are residual_ff and code; the search's plot is doc/null_pos_tt.png"
 
 # Records outside CI; each writes its table into doc/
 sweep: rtl venv
-	@echo "sweep: input pair width against capacitance noise, 11 widths at tt (about a minute)"
+	@echo "sweep: bench sweep at tt on the schematic, the input pair's width against the"
+	@echo "  capacitance-referred noise, one run a width (about a minute on 8 cores)"
 	$(VPY) scripts/sweep.py
+	@echo "sweep: table in doc/input_sweep.rst, plot in doc/input_sweep.png"
 
 crossings: rtl venv
-	@echo "crossings: the blocks' short benches at five crossings (a few minutes)"
+	@echo "crossings: each block's shortest bench at ss 1.08 V 85 C, ff 1.08 V 85 C,"
+	@echo "  ff 1.32 V -20 C and tt with the passives at wcs and bcs (about 5 minutes on 8 cores)"
 	$(VPY) scripts/crossings.py
+	@echo "crossings: the rows and verdicts of each crossing are in doc/crossings.rst"
 
 mismatch-null: rtl venv
 	@echo "mismatch-null: null_pos and null_neg, 8 mismatch samples at tt and ss_cold"
-	@echo "  (32 whole-channel runs of about 10 minutes of CPU each: about 45 minutes on 8 cores)"
+	@echo "  (32 whole-channel runs of about 14 minutes of CPU each: about an hour on 8 cores)"
 	$(VPY) scripts/mismatch_null.py
+	@echo "mismatch-null: each sample's residual and code are in doc/mismatch_null.rst"
 
 pending:
 	@cat signoff/pending

@@ -23,5 +23,8 @@ let hp_khz = fl / 1e3
 echo "gain_db = $&gain_db"
 echo "bw_mhz = $&bw_mhz"
 echo "hp_khz = $&hp_khz"
+* curve for the datasheet
+let phase_deg = 180 / pi * cph(v(out_p, out_n) / v(sp, sn))
+wrdata ac_curve.txt gain phase_deg
 .endc
 .end

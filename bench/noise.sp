@@ -19,5 +19,12 @@ noise v(out_p, out_n) vcarp lin 1 1meg 1meg
 setplot noise1
 let vn_nv = onoise_spectrum / ac1.g1 * 1e9
 echo "vn_nv = $&vn_nv"
+* curve for the datasheet, input-referred at the sense nodes
+ac dec 10 1k 100meg
+let gc = mag(v(out_p, out_n) / v(sp, sn))
+noise v(out_p, out_n) vcarp dec 10 1k 100meg
+setplot previous
+let vn_curve = onoise_spectrum / ac2.gc
+wrdata noise_curve.txt vn_curve
 .endc
 .end

@@ -2,6 +2,6 @@
 .subckt reset_sw sp sn vrst rst_b vdd vss
 * nwell at vrst: with vdd on the well, body effect holds the switch off at ss_cold,
 * where vrst is only 0.56 V
-xmp sp rst_b vrst vrst sg13_lv_pmos w=0.15u l=0.13u $ kit minimum, least charge and capacitance on the node
-xmn sn rst_b vrst vrst sg13_lv_pmos w=0.15u l=0.13u $ matched to xmp
+xmp sp rst_b vrst vrst sg13_lv_pmos w=0.2u l=0.13u $ smallest that settles the node at ss_cold; the kit minimum 0.15u does not
+xmn sn rst_b vrst vrst sg13_lv_pmos w=0.2u l=0.13u $ matched to xmp
 .ends reset_sw

@@ -231,8 +231,24 @@ The pedestal bench without the hold read a sum of 4.17 mV/mV at ss_cold against
 pedestal_low). The bench takes its node step away in the middle of the next
 reset's gated window, and at ss_cold the kit's minimum switch (0.15 um by
 0.13 um, nwell at vrst) leaves 23 % of the 0.84 mV step on the node after the
-window, with a time constant near 0.2 us, so the frame after the sample reads
--0.19 mV at the node and half the response. A switch of twice the width left
-21 % and raised the sum to 4.89 (a hand run of the same bench at ss_cold), so
-the width alone does not set the settling and the minimum switch was kept. The
-cause is open and the row stands in signoff/pending.
+window, so the frame after the sample reads -0.19 mV at the node and the sum
+falls. Runs of the same bench at ss_cold with wider switches
+(``signoff sim signoff/kadsense.toml pedestal_low --corner ss_cold`` on copies
+of the tree) gave:
+
+========== ============
+W (um)     Sum (mV/mV)
+========== ============
+0.15       4.169
+0.20       4.212
+0.25       4.538
+0.30       4.89
+========== ============
+
+The switch is now 0.2 um by 0.13 um, the smallest width of these that settles
+the node, as the specification's minimum switch allows where the kit minimum
+does not. The margin at ss_cold is small; the settling time constant does not
+fall in proportion to the width, and its cause has not been found.
+
+The mismatch record (doc/mismatch_null.rst, ``make mismatch-null``) was run
+with the 0.15 um switch, before this change, and has not been run again.

@@ -100,7 +100,7 @@ starts and writes its table into doc/, misses included:
 |---|---|
 | `make sweep` | input pair width against capacitance-referred noise at tt, doc/input_sweep.rst and .png (about a minute) |
 | `make crossings` | each block's short bench at ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -20 C and tt with the passives at wcs and bcs, doc/crossings.rst (a few minutes) |
-| `make mismatch-null` | null_pos and null_neg on 8 fixed-seed mismatch samples at tt and ss_cold, doc/mismatch_null.rst (about 45 minutes on 8 cores) |
+| `make mismatch-null` | null_pos and null_neg on 8 fixed-seed mismatch samples at tt and ss_cold, doc/mismatch_null.rst (about an hour on 8 cores) |
 | `make core-gds`, `make core-png` | the core's GDS in build/gds, and doc/core_layout.png |
 
 The project needs these tools on the machine: `signoff`, the project's sign-off
@@ -126,7 +126,7 @@ list.
 
 | Cell | Design |
 |---|---|
-| reset_sw | the kit's minimum PMOS (0.15 um by 0.13 um) per node, nwell at vrst |
+| reset_sw | one PMOS of 0.2 um by 0.13 um per node, the smallest that settles the node at ss_cold (the kit's minimum 0.15 um does not), nwell at vrst |
 | preamp | NMOS pair (120u/0.4u, near weak inversion) with diode-connected NMOS loads, 114 uA tail, 15 uA PMOS bleed a side, gain 4.4 |
 | dda_in | main, feedback and trim PMOS pairs into NMOS loads with a resistive CMFB |
 | dda_out | class-A second stage with Miller compensation; PMOS loads mirrored from one driver finger a side, with the output CMFB adding its current at that mirror |
