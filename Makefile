@@ -9,7 +9,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 VVP := build/rtl/kadsense_ctrl_cosim.vvp
 RTL := rtl/kadsense_ctrl_cosim.sv rtl/kadsense_ctrl.sv
 
-.PHONY: all rtl venv test pytest signoff null plot pending clean sweep crossings mismatch-null core-gds core-png
+.PHONY: all rtl venv test pytest signoff null plot pending clean sweep crossings mismatch-null core-gds core-png transfer spectrum
 
 all: rtl core-gds
 
@@ -69,6 +69,19 @@ mismatch-null: rtl venv
 	@echo "  (32 whole-channel runs of about 14 minutes of CPU each: about an hour on 8 cores)"
 	$(VPY) scripts/mismatch_null.py
 	@echo "mismatch-null: each sample's residual and code are in doc/mismatch_null.rst"
+
+# Records of the real-number model, with the committed parameters
+transfer: venv
+	@echo "transfer: the search around the real-number model at 53 imbalances from -2.6 to"
+	@echo "  +2.6 fF, noise off (about 3 seconds a point, under a minute on 8 cores)"
+	$(VPY) scripts/model_records.py transfer
+	@echo "transfer: table in doc/transfer.rst, plot in doc/transfer.png"
+
+spectrum: venv
+	@echo "spectrum: a 20 ms noise record of the real-number model at code 32 with its three"
+	@echo "  noise sources (one Icarus run, about 3 minutes)"
+	$(VPY) scripts/model_records.py spectrum
+	@echo "spectrum: table in doc/noise_spectrum.rst, plot in doc/noise_spectrum.png"
 
 pending:
 	@cat signoff/pending

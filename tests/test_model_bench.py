@@ -1,0 +1,163 @@
+import math
+
+import numpy
+import pytest
+
+import model_bench as bench
+import model_params
+from spicedata import DataError
+
+KNOWN = """model_bench: compiled
+gain_db = 40.08
+hp_khz = 10.36
+fc_khz = 47.26
+fc_khz = 47.30
+agreement_pct = 1.25
+cnoise_af = 0.0021
+"""
+
+
+def test_figures_known_output():
+    found = bench.figures(KNOWN)
+    assert found["gain_db"] == 40.08
+    assert found["fc_khz"] == 47.30
+    assert found["agreement_pct"] == 1.25
+    assert "model_bench" not in found
+
+
+def test_figures_garbled():
+    with pytest.raises(bench.BenchError):
+        bench.figures("gain_db = 40.0\nagreement_pct = nan\n")
+    with pytest.raises(bench.BenchError):
+        bench.figures("agreement_pct = 1.2.3\n")
+
+
+def test_figures_missing():
+    with pytest.raises(bench.BenchError, match="cnoise_af"):
+        bench.require(bench.figures("agreement_pct = 1.0\n"), "agreement_pct", "cnoise_af")
+
+
+def record(height, base=-6.0):
+    """A filter output that steps by height at the bench's step time, 10 ns points."""
+    time = numpy.arange(0, bench.STOP + 5e-9, 10e-9)
+    value = numpy.where(time < bench.STEP_AT, base,
+                        base + height * (1 - numpy.exp(-(time - bench.STEP_AT) / 3.4e-6)))
+    return list(time), list(value)
+
+
+def test_agreement_arithmetic():
+    transistor, model = record(44.0), record(45.32, base=-5.0)
+    start, stop = bench.FIRST_FRAME + 5 * bench.FRAME, bench.FIRST_FRAME + 7 * bench.FRAME
+    tail = 3.4e-6 / (stop - start) * (math.exp(-(start - bench.STEP_AT) / 3.4e-6)
+                                      - math.exp(-(stop - bench.STEP_AT) / 3.4e-6))
+    height_t, height_m, pct = bench.agreement(transistor, model)
+    assert height_t == pytest.approx(44.0 * (1 - tail), rel=1e-4)
+    assert height_m == pytest.approx(45.32 * (1 - tail), rel=1e-4)
+    assert pct == pytest.approx(3.0, abs=0.01)
+    assert bench.agreement(model, transistor)[2] == pytest.approx(100 * 1.32 / 45.32, abs=0.01)
+    low = record(42.68)
+    assert bench.agreement(transistor, low)[2] == pytest.approx(3.0, abs=0.01)
+
+
+def test_agreement_sign_counts():
+    assert bench.agreement(record(44.0), record(-44.0))[2] == pytest.approx(200.0, abs=0.1)
+
+
+def test_agreement_flat_or_short_record():
+    with pytest.raises(bench.BenchError):
+        bench.agreement(record(0.0), record(44.0))
+    time, value = record(44.0)
+    cut = len(time) // 2
+    with pytest.raises(DataError):
+        bench.agreement((time[:cut], value[:cut]), record(44.0))
+
+
+def test_filter_corner_of_an_rc():
+    freq = list(numpy.logspace(2, 7, 201))
+    gain = [1 / math.sqrt(1 + (f / 47e3) ** 2) for f in freq]
+    assert bench.filter_corner(freq, gain) == pytest.approx(47e3, rel=5e-3)
+
+
+def test_ac_figures_band_pass():
+    freq = numpy.logspace(2, 8, 301)
+    s = 2j * math.pi * freq
+    high, low = 2 * math.pi * 10e3, 2 * math.pi * 10e6
+    gain = list(100 * (s / (s + high)) * (low / (s + low)))
+    node = [complex(1.5e-3)] * len(freq)
+    found = bench.ac_figures(list(freq), gain, node, imbalance=1.0)
+    assert found["hp_khz"] == pytest.approx(10.0, rel=0.02)
+    assert found["bw_mhz"] == pytest.approx(10.0, rel=0.02)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(100 / math.sqrt(1.01)), abs=0.01)
+    assert found["gain_1m"] > 0
+    assert found["knode_mv_per_ff"] == pytest.approx(1.8)
+    inverted = bench.ac_figures(list(freq), [-value for value in gain], node, imbalance=1.0)
+    assert inverted["gain_1m"] < 0
+
+
+def test_edge_response_and_poles():
+    tau, delay = 9e-9, 1e-9
+    time = numpy.arange(0, 2e-6, 0.2e-9)
+    edge = 1.025e-6
+    since = numpy.clip(time - edge - delay, 0, None)
+    fast = 1 - (1 + since / tau) * numpy.exp(-since / tau)
+    droop = numpy.exp(-time / 16e-6)
+    value = 0.1 * droop + 0.05 * fast * droop
+    height, deficit, rise = bench.edge_response(list(time), list(value), edge)
+    assert height == pytest.approx(0.05 * math.exp(-edge / 16e-6), rel=0.01)
+    assert deficit == pytest.approx(2 * tau + delay, rel=0.02)
+    found_delay, slow, quick = bench.fit_poles(deficit, rise)
+    assert slow == pytest.approx(tau, rel=0.03)
+    assert quick == pytest.approx(tau, rel=0.03)
+    assert found_delay == pytest.approx(delay, abs=0.3e-9)
+
+
+def test_fit_poles_single_and_split():
+    assert bench.fit_poles(10e-9, 10e-9 * math.log(9)) == (0.0, 10e-9, 0.0)
+    delay, slow, fast = bench.fit_poles(12e-9, bench.two_pole_rise(10e-9, 2e-9))
+    assert delay == 0.0
+    assert slow == pytest.approx(10e-9, rel=0.01)
+    assert fast == pytest.approx(2e-9, rel=0.05)
+    with pytest.raises(bench.BenchError):
+        bench.fit_poles(-1e-9, 1e-9)
+
+
+def test_dac_figures():
+    lines = []
+    for code in bench.CODES:
+        lines.append(f"level {code} high {-(code - 31.5) * 1e-3}")
+        lines.append(f"level {code} low {(code - 31.5) * 1e-3}")
+    lines += ["level 32r high 0.0", "level 32r low 0.0"]
+    found = bench.dac_figures(bench.dac_outputs("\n".join(lines)), ratio=1.2, noise_v=1e-6)
+    assert found["span_pos_ff"] == pytest.approx(0.063)
+    assert found["span_neg_ff"] == pytest.approx(-0.063)
+    assert found["bit5_ff"] == pytest.approx(0.064)
+    assert found["bit0_ff"] == pytest.approx(0.002)
+    assert found["rounding_ff"] == pytest.approx(-0.001)
+    assert found["dac_noise_af"] == pytest.approx(2e-3)
+    with pytest.raises(bench.BenchError, match="code 63"):
+        bench.dac_figures(bench.dac_outputs("\n".join(lines[:-4])), ratio=1.2, noise_v=0)
+
+
+def test_noise_floor_of_white_noise():
+    sample = 250e-9
+    density = 2e-4
+    generator = numpy.random.default_rng(7)
+    value = generator.normal(0, density / math.sqrt(2 * sample), 16000)
+    time = bench.NOISE_SKIP + sample * numpy.arange(len(value))
+    per_capacitor, bridge = bench.noise_floor(list(time), list(value), sample, sensitivity=100.0)
+    assert bridge == pytest.approx(density / 100.0 * 1e3, rel=0.1)
+    assert per_capacitor == pytest.approx(bridge / 4)
+    with pytest.raises(bench.BenchError):
+        bench.noise_floor(list(time[:3000]), list(value[:3000]), sample, sensitivity=100.0)
+
+
+def test_params_render():
+    found = {figure: 1.5 for _, figure, _ in model_params.PARAMETERS if figure}
+    text = model_params.render(found, "run X")
+    assert text.splitlines()[0].startswith("// kadsense_model parameters, generated by scripts/model_params.py")
+    assert "run X" in text.splitlines()[1]
+    assert "localparam real GAIN             = 1.5;" in text
+    assert "localparam real DT_NS            = 1;" in text
+    del found["gain_mid"]
+    with pytest.raises(bench.BenchError, match="gain_mid"):
+        model_params.render(found, "run X")
