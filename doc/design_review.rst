@@ -72,9 +72,10 @@ which test or run in this project covers it. Severity is the reviewers' own.
      - .noise cannot see the DAC's low-frequency noise, which commutation moves
        to the carrier.
      - moderate
-     - Large-area mirrors with RC-filtered gates. The model that carries this
-       noise is not built yet.
-     - signoff/pending (model)
+     - Large-area mirrors with RC-filtered gates. The real-number model
+       carries this noise: its DAC level has a seeded low-frequency term from
+       the .noise density of the DAC's output at 1 kHz.
+     - bench model (dac_noise_af, cnoise_af); make spectrum
    * - 9
      - The preamp's diode-load gain moves more than its share over temperature.
      - minor
@@ -105,9 +106,11 @@ which test or run in this project covers it. Severity is the reviewers' own.
      - A model built from the 1 MHz gain and an ideal demodulator reads 4-9 %
        high.
      - moderate
-     - The model is not built yet; its parameters are to include the step
-       response and the demodulator delay.
-     - signoff/pending (model)
+     - The model bench fits a delay and two poles to the closed-loop step
+       response of the channel's DDA output to a carrier edge, measures the
+       demodulator's switching instant after the carrier edge and the DAC
+       path's lag, and demodulates in the time domain.
+     - row model_agreement (bench model at tt)
    * - 14
      - A frame written as 16 half-periods is 4 us.
      - minor
@@ -132,9 +135,10 @@ which test or run in this project covers it. Severity is the reviewers' own.
        the reset half-period and the high one after it once the code stands,
        so each sample meets 7 high and 7 low half-periods. The pedestal
        benches step one frame's sample and read the filter frame by frame.
-       The model that carries the term is not built yet.
+       The real-number model puts a seeded kT/C sample on its node at every
+       reset release.
      - project rows pedestal_sum_hold and pedestal_sum_low; Icarus bench
-       hold checks (tests/rtl); signoff/pending (model)
+       hold checks (tests/rtl); bench model (cnoise_af)
    * - 17
      - Two frames a bit leave 2 % of a large code step unsettled when the
        filter corner is low, so the search errs just below an upper bit's
@@ -168,16 +172,22 @@ which test or run in this project covers it. Severity is the reviewers' own.
        spreads over the frames after it as the dc path lets go.
      - moderate
      - The pedestal benches record the response frame by frame over 8
-       frames (resp_0 to resp_7) with their sum. The model is to apply
-       that response to each reset sample.
-     - benches pedestal_hold and pedestal_low; signoff/pending (model)
+       frames (resp_0 to resp_7) with their sum. The real-number model
+       carries each reset sample through its own dc path, demodulator, hold
+       and filter rather than through a table of that response; the model
+       bench runs the pedestal cases on the model and prints its sums
+       (model_resp_sum_hold, model_resp_sum_low) beside the transistor
+       benches' rows.
+     - benches pedestal_hold and pedestal_low; bench model
    * - 21
      - A minimum reset switch is slow under mismatch at ss_cold and needs
        about 10 frames to bring a node from the supply ramp's 0.3 V.
      - moderate
-     - The switch is the kit's minimum (0.15 um by 0.13 um) with its nwell at
-       vrst, and rst_sense stays high through the wait frames so that the
+     - The switch is 0.2 um by 0.13 um, the smallest width that settles the
+       node at ss_cold (the kit's minimum 0.15 um left pedestal_sum_low at
+       4.169 against 4.2; doc/failures.rst), with its nwell at vrst, and rst_sense stays high through the wait frames so that the
        carrier-gated switch closes in every low half-period until the first
        trial.
      - rows residual_pos and residual_neg; Icarus bench rst_sense checks;
-       make mismatch-null at tt and ss_cold (built, not yet recorded)
+       make mismatch-null at tt and ss_cold (doc/mismatch_null.rst, run
+       with the 0.15 um switch)

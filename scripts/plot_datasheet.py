@@ -5,7 +5,10 @@
 SPEC_FOLDER is a run's spec/ folder, for example build/signoff/kadsense/spec after
 `signoff run`. It reads ac/CORNER/ac_curve.txt and noise/CORNER/noise_curve.txt for
 each corner present (tt is required) and writes doc/gain_phase.png and
-doc/input_noise.png.
+doc/input_noise.png. From the model bench at tt it reads the transistors' filter
+output (model/tt/channel.txt) and the model's (model/tt/model/step.txt) for the
+0.4 fF step and writes doc/model_step.png, each less its mean over the baseline
+frames, as the bench's agreement_pct takes them.
 """
 
 import os
@@ -31,6 +34,24 @@ def curves(spec, bench, name, wanted):
     return found
 
 
+def step_records(spec):
+    """((time s, mV) transistors, (time s, mV) model), each less its baseline mean."""
+    from model_bench import frames_mean, BASE_FRAMES
+
+    channel = os.path.join(spec, "model", "tt", "channel.txt")
+    model = os.path.join(spec, "model", "tt", "model", "step.txt")
+    for path in (channel, model):
+        if not os.path.exists(path):
+            raise DataError(f"{path} is missing")
+    time_t, lpd = need(columns(channel), "time", "lpd", path=channel)
+    time_m, vfilt = need(columns(model), "time", "vfilt", path=model)
+    records = []
+    for time, value in ((time_t, [v * 1e3 for v in lpd]), ([t * 1e-9 for t in time_m], vfilt)):
+        base = frames_mean(time, value, BASE_FRAMES)
+        records.append((time, [v - base for v in value]))
+    return records
+
+
 def db(values):
     import math
     return [20 * math.log10(value) for value in values]
@@ -43,6 +64,7 @@ def main(argv):
     try:
         ac = curves(argv[1], "ac", "ac_curve.txt", ("gain", "phase_deg"))
         noise = curves(argv[1], "noise", "noise_curve.txt", ("vn_curve",))
+        step = step_records(argv[1])
     except DataError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 2
@@ -77,7 +99,19 @@ def main(argv):
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig("doc/input_noise.png")
-    print("wrote doc/gain_phase.png and doc/input_noise.png")
+    plt.close(figure)
+
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for (time, value), label, style in zip(step, ("transistors", "model"), ("-", "--")):
+        axis.plot([t * 1e6 for t in time], value, style, label=label, linewidth=1)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("filter output less baseline (mV)")
+    axis.set_title("0.4 fF step at 26.7 us, code 32, tt", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig("doc/model_step.png")
+    print("wrote doc/gain_phase.png, doc/input_noise.png and doc/model_step.png")
     return 0
 
 

@@ -26,3 +26,22 @@ def test_garbled_curve_fails(tmp_path):
     write(tmp_path / "noise" / "tt" / "noise_curve.txt", "frequency vn_curve\n1e3 abc\n")
     with pytest.raises(DataError):
         plot_datasheet.curves(str(tmp_path), "noise", "noise_curve.txt", ("vn_curve",))
+
+
+def test_step_records_less_baseline(tmp_path):
+    import numpy
+    time = numpy.arange(0, 57e-6, 10e-9)
+    write(tmp_path / "model" / "tt" / "channel.txt",
+          "time lpd node\n" + "".join(f"{t:.9g} {0.01 if t > 26.7e-6 else -0.002} 0\n" for t in time))
+    write(tmp_path / "model" / "tt" / "model" / "step.txt",
+          "time vfilt vdda\n" + "".join(f"{t * 1e9:.4f} {8.0 if t > 26.7e-6 else -3.0} 0\n" for t in time))
+    (time_t, transistor), (time_m, model) = plot_datasheet.step_records(str(tmp_path))
+    assert transistor[0] == pytest.approx(0.0, abs=1e-9)
+    assert transistor[-1] == pytest.approx(12.0, rel=1e-6)
+    assert model[-1] == pytest.approx(11.0, rel=1e-6)
+    assert time_m[-1] == pytest.approx(time[-1], rel=1e-6)
+
+
+def test_step_records_missing(tmp_path):
+    with pytest.raises(DataError, match="missing"):
+        plot_datasheet.step_records(str(tmp_path))
