@@ -106,6 +106,9 @@ module kadsense_model #(
         a_dac_noise = smoothing(1.0e6 / (2.0 * PI * DAC_NOISE_KHZ));
         amp_steps   = delay_steps(AMP_DELAY_NS);
         demod_steps = delay_steps(DEMOD_DELAY_NS);
+        // Delays round to whole steps. A DAC lag of one step would cancel about
+        // 2 DT / 1000 ns less than level_ff, which the logic bench's decision
+        // points do not include; the lag at tt (0.39 ns) rounds to none.
         dac_steps   = delay_steps(DAC_DELAY_NS);
 
         // white sources of one-sided density d are d / sqrt(2 dt) a step
