@@ -252,3 +252,14 @@ fall in proportion to the width, and its cause has not been found.
 
 The mismatch record (doc/mismatch_null.rst, ``make mismatch-null``) was run
 with the 0.15 um switch, before this change, and has not been run again.
+
+Model DAC lag against the logic bench
+-------------------------------------
+With the model's first, hand-set parameters (a DAC path 4 ns behind the sensor
+path), the logic bench around the model listed 52 misses (above_1 to above_26,
+below_38 to below_63). The lagging DAC cancels about 1 % less than the static
+level that level_ff gives, 0.3 LSB at the span's ends, so the model's decision
+points were not those that the bench expected. The parameters from the model
+bench give a lag of 0.39 ns, which rounds to no step of the model's 1 ns grid,
+and the bench then reads no miss; a parameter copy with the lag at 0 ns gave
+none either. The model's source says where the rounding hides the lag.
