@@ -28,3 +28,26 @@ def test_missing_file_fails(tmp_path):
 def test_limits_read_from_the_configuration():
     names = [row["name"] for row in datasheet_table.spec_rows()]
     assert "gain" in names and "pedestal_sum_hold" in names
+
+
+def test_readme_block_replaced(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# x\n\n" + datasheet_table.BEGIN + "\nold\n" + datasheet_table.END + "\n\nafter\n")
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value\ngain,tt,40.1\ngain,ss_cold,40.6\ngain,ff_hot,39.5\n")
+    out = tmp_path / "results.rst"
+    assert datasheet_table.main(["datasheet_table.py", str(values), "run", str(out), "--readme", str(readme)]) == 0
+    text = readme.read_text()
+    assert "\nold\n" not in text and text.endswith("\n\nafter\n")
+    line = [row for row in text.splitlines() if row.startswith("| gain:")][0]
+    assert "| 38.5 to 41.5 | dB | 40.1 | 40.6 | 39.5 |" in line
+    assert "gain" in out.read_text()
+
+
+def test_readme_without_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# x\n" + datasheet_table.END + "\n" + datasheet_table.BEGIN + "\n")
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value\ngain,tt,40.1\n")
+    assert datasheet_table.main(["datasheet_table.py", str(values), "run", str(tmp_path / "r.rst"),
+                                 "--readme", str(readme)]) == 2
