@@ -9,10 +9,15 @@
 
 .save v(lp_p) v(lp_n) v(search) v(rst_sense) v(stp) v(vdd) v(cmp)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+* 3e-4 against [spice]'s 1e-4 moves the residual by 0.0006 fF or less and halves
+* the run (doc/failures.rst, whole-channel CPU time)
+.options reltol=3e-4
 .tran 10n 241u
 .control
 set wr_singlescale
 set wr_vecnames
+* XSPICE cuts trtol to 1 when any A device is present; keep the default 7
+set xtrtol=7
 run
 rusage time
 let lpd = v(lp_p) - v(lp_n)

@@ -263,3 +263,44 @@ points were not those that the bench expected. The parameters from the model
 bench give a lag of 0.39 ns, which rounds to no step of the model's 1 ns grid,
 and the bench then reads no miss; a parameter copy with the lag at 0 ns gave
 none either. The model's source says where the rounding hides the lag.
+
+Whole-channel CPU time
+----------------------
+The null runs took 12.7 (null_pos, tt), 14.3 (null_neg, tt) and 13.9 minutes
+(null_mid, ss_cold) of CPU with the core extracted, against the plan's 12. The
+logic's A devices make ngspice cut trtol from 7 to 1 ("Reducing trtol to 1 for
+xspice 'A' devices" in every null run's log), and a deck's own ``.options
+trtol`` does not undo it; only ``set xtrtol=N`` before ``run`` does. A 20 us
+profile of null_pos (``rusage all``) spent 90 % of its time loading the matrix,
+at about 2 ns a time point, so the 10 ns maximum step bound little: a 50 ns
+maximum step saved 2 %. Signoff keeps a deck's ``.options`` line after its own,
+so the deck's value wins. Three changes were run on copies of the tree with
+``signoff sim signoff/kadsense.toml BENCH --corner C``, one ngspice process
+each, up to three at once beside other work; the residual is against the
+unchanged decks' run.
+
+========================================= ========== ======== ================ ====
+Change to the null decks                  Bench      CPU min  Residual (fF)    Code
+========================================= ========== ======== ================ ====
+none                                      null_pos   12.7     -0.031823        49
+``set xtrtol=7``                          null_pos   8.7      -0.031910        49
+``set xtrtol=7``, ``reltol=3e-4``         null_pos   6.8      -0.032043        49
+``set xtrtol=7``, ``reltol=1e-3``         null_pos   5.6      -0.032167        49
+none                                      null_neg   14.3     +0.025985        14
+``set xtrtol=7``                          null_neg   10.0     +0.026070        14
+``set xtrtol=7``, ``reltol=3e-4``         null_neg   7.1      +0.026205        14
+none                                      null_mid   13.9     +0.007431        47
+``set xtrtol=7``, ``reltol=3e-4``         null_mid   7.4      +0.006904        47
+========================================= ========== ======== ================ ====
+
+null_pos and null_neg ran at tt, null_mid at ss_cold. Every change kept the
+code, and moved the residual by 0.0006 fF or less. The pedestal decks have no
+A devices, so xtrtol leaves them as they are. pedestal_low at ss_cold took
+5.4 minutes and read 4.212 mV/mV unchanged, and 4.1 minutes and 4.219 with
+``reltol=3e-4``. pedestal_hold, supply, and the other corners were not run.
+The times were taken with three to four other runs on the machine, not eight
+as in CI.
+
+The null decks now take the second change (``set xtrtol=7`` and
+``reltol=3e-4``), which leaves room under the plan's 12 minutes with eight runs at
+once; the pedestal decks are unchanged.
