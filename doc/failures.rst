@@ -199,6 +199,58 @@ tail risers and neighbouring tracks. Sources now sit on a Metal1 bar under each
 pair, tracks are spaced and the tail current is 114 uA, which gives about
 287 MHz at tt extracted.
 
+Gain loop T after extraction
+----------------------------
+With the DDA's pairs halved for the preamp pole, the stab bench's gain probe read
+T = 5.53, 5.33 and 5.50 at 1 MHz (tt, ss_cold, ff_hot, core extracted). The loop
+crossed at 7.4 to 8.3 MHz, so the gain-bandwidth from port 2 was about 200 MHz,
+and the DDA's dc gain, from the operating point, was only about 200. The NMOS
+loads and drivers have Early voltages of 3 to 4 V even at L = 2 um, so neither a
+longer load nor a smaller Miller capacitor is enough. Hand runs of the stab deck
+on the extracted netlist gave 5.73 with 20u/2u loads and 6.83 with 69 fF Miller
+capacitors as well.
+
+A cross-coupled NMOS pair on o1 now cancels part of the first stage's output
+conductance. Three attempts were run through the ac, noise and stab benches at
+tt, ss_cold and ff_hot with the core drawn and extracted, each with DRC and LVS
+passing:
+
+1. cross pair 0.6u/2u, Miller capacitors 135 to 69 fF
+2. cross pair 0.7u/2u
+3. as 2, integrating capacitors 23 to 25 pF
+
+========== ===================== ===================== ============== ==================
+Attempt    T at 1 MHz            gain_db               pm_gain (deg)  hp_khz
+========== ===================== ===================== ============== ==================
+before     5.53 / 5.33 / 5.50    40.09 / 40.65 / 39.46 83.0 to 85.9   10.36 / 9.60 / 11.24
+1          10.49 / 9.66 / 10.41  40.70 / 41.22 / 40.09 62.7 to 68.5   11.06 / 10.19 / 12.02
+2          11.33 / 11.46 / 11.24 40.80 / 41.32 / 40.18 61.3 to 63.5   11.18 / 10.31 / 12.14
+3          11.33 / 11.46 / 11.24 40.80 / 41.32 / 40.18 61.3 to 63.5   10.35 / 9.54 / 11.24
+========== ===================== ===================== ============== ==================
+
+Every row of the three benches holds at the three corners in all three
+attempts, and the first misses T only at ss_cold. Noise moved by less than
+0.03 nV/rtHz, and the bandwidth rose to 18.6 MHz or more. The higher dc gain also
+raises the dc path's loop gain, which moved the high-pass corner up by 8 %, to
+14.25 kHz at ff 1.32 V -20 C with attempt 2. The 25 pF capacitors of attempt 3
+bring it back to 13.18 kHz there. With attempt 3 the ac and stab rows hold at
+every crossing of make crossings, and T is 8.0 (ss, 1.08 V, 85 C), 9.2 (ff,
+1.08 V, 85 C), 15.7 (ff, 1.32 V, -20 C), 11.0 and 11.6 (tt, passives wcs and
+bcs), against 4.4 to 6.8 before.
+
+The cross pair's gm is 49 to 71 % of the o1 conductance at the operating points
+of the corners and crossings, the most at ff 1.32 V -20 C. L = 2 um was chosen
+because that share moved least over the corners in hand runs at 1, 2 and 4 um.
+The channel gain at ss_cold rises to 41.32 dB, 0.18 dB inside the row, because
+the preamp's gain of 4.4 was set for the lower T.
+The third attempt is built, with the divider's R2 lengthened from 40 to 44 um
+(beta 1/25 to 1/22.9) to bring the gain back to the middle of its row. Runs of
+the ac and stab benches at the three corners
+(``signoff sim signoff/kadsense.toml ac|stab --corner C``) then read a gain of
+40.10, 40.66 and 39.46 dB, a high-pass corner of 10.39, 9.58 and 11.29 kHz, a
+pm_gain of 60.6, 64.5 and 58.4 degrees and T of 12.4, 11.4 and 12.3 at 1 MHz
+(tt, ss_cold, ff_hot). T is now the project row gain_loop_t on the stab bench.
+
 Input pair against the node capacitance
 ---------------------------------------
 make sweep shows the capacitance-referred noise of the loaded preamp falling

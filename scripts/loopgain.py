@@ -5,7 +5,8 @@ source from the driving side x to the driven side y, and a current source into x
 Run 1 injects 1 V and gives vx and vy; run 2 injects 1 A and gives ip, the probe
 current from x to y. With Tv = -vx/vy and Ti = (1 - ip)/ip the return ratio is
 T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase margin is 180 degrees plus the phase
-of T where |T| falls through one.
+of T where |T| falls through one. |T| at the 1 MHz carrier is printed as
+t_LOOP_1m, the least over a loop's files, where the sweep spans 1 MHz.
 """
 
 import cmath
@@ -60,8 +61,24 @@ def margins(frequency, ratio):
     return found
 
 
+CARRIER = 1e6
+
+
+def magnitude_at(frequency, ratio, target):
+    """|T| at target, interpolated on log axes; None outside the sweep."""
+    for index in range(len(frequency) - 1):
+        f0, f1 = frequency[index], frequency[index + 1]
+        if f0 <= target <= f1:
+            m0, m1 = abs(ratio[index]), abs(ratio[index + 1])
+            if m0 <= 0 or m1 <= 0:
+                raise DataError("|T| is zero next to the carrier")
+            share = (math.log(target) - math.log(f0)) / (math.log(f1) - math.log(f0)) if f1 > f0 else 0.0
+            return math.exp(math.log(m0) + share * (math.log(m1) - math.log(m0)))
+    return None
+
+
 def loop_margin(path):
-    """Least phase margin and its frequency for one probe file."""
+    """(frequency, least phase margin, |T| at the carrier or None) for one probe file."""
     table = columns(path, complex_vectors=("vx", "vy", "ip"))
     frequency, vx, vy, ip = need(table, "frequency", "vx", "vy", "ip", path=path)
     ratio = [return_ratio(*point) for point in zip(vx, vy, ip)]
@@ -69,13 +86,14 @@ def loop_margin(path):
     if not found:
         low, high = abs(ratio[0]), abs(ratio[-1])
         raise DataError(f"{path}: |T| never falls through 1 (from {low:.3g} to {high:.3g})")
-    return min(found, key=lambda item: item[1])
+    return min(found, key=lambda item: item[1]) + (magnitude_at(frequency, ratio, CARRIER),)
 
 
 def main(argv):
     """Arguments LOOP=FILE; each loop's least margin is printed as pm_LOOP_deg."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     worst = {}
+    carrier = {}
     try:
         if len(argv) < 2:
             raise DataError("usage: loopgain.py LOOP=FILE ...")
@@ -83,15 +101,19 @@ def main(argv):
             loop, _, name = argument.partition("=")
             if not loop or not name:
                 raise DataError(f"not LOOP=FILE: {argument}")
-            at, margin = loop_margin(os.path.join(folder, name))
+            at, margin, t_carrier = loop_margin(os.path.join(folder, name))
             print(f"{loop}: {name} crosses at {at:.4g} Hz with {margin:.3g} deg")
             if loop not in worst or margin < worst[loop]:
                 worst[loop] = margin
+            if t_carrier is not None and (loop not in carrier or t_carrier < carrier[loop]):
+                carrier[loop] = t_carrier
     except DataError as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 2
     for loop, margin in worst.items():
         print(f"pm_{loop}_deg = {margin:.4g}")
+    for loop, magnitude in carrier.items():
+        print(f"t_{loop}_1m = {magnitude:.4g}")
     return 0
 
 

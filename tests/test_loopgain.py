@@ -111,3 +111,13 @@ def test_missing_and_garbled_files_fail(tmp_path, monkeypatch):
     assert loopgain.main(["loopgain.py"]) == 2
     with pytest.raises(DataError):
         loopgain.return_ratio(1, 0, 1)
+
+
+def test_magnitude_at_carrier_of_two_pole_loop():
+    frequency, data = sweep(p2=30e6)
+    ratio = [loopgain.return_ratio(*point) for point in data]
+    want = abs(two_pole(1e6, p2=30e6) * 50e3 / 52e3)
+    assert loopgain.magnitude_at(frequency, ratio, 1e6) == pytest.approx(want, rel=0.01)
+    half = [value / 2 for value in ratio]
+    assert loopgain.magnitude_at(frequency, half, 1e6) == pytest.approx(want / 2, rel=0.01)
+    assert loopgain.magnitude_at(frequency[:100], ratio[:100], 1e6) is None

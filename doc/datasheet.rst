@@ -1,0 +1,193 @@
+kadsense datasheet
+==================
+
+kadsense is the capacitance readout channel of an inertial sensor chip on IHP
+SG13G2. It reads a differential MEMS accelerometer (four 20 fF sense capacitors
+in a bridge, 100 fF of interconnect on each sense node) as a voltage at a 1 MHz
+carrier. Each sense node drives the gate of a matched NMOS preamp pair with no
+charge amplifier in between; a three-input DDA sets the gain to 40 dB at the
+carrier, a chopper demodulator and RC filter bring the signal back to baseband,
+and a StrongARM comparator reads the filter output. At start-up a
+successive-approximation search (kadsense_ctrl, SystemVerilog) sets a 6-bit,
+carrier-commutated trim DAC that cancels the sensor's imbalance within half an
+LSB.
+
+Block diagram
+-------------
+
+::
+
+   sensor                core (drawn)
+   car_p -|Ca|-+- sp -+--> preamp --> dda_in --> dda_out --+--> demod + RC --lp--> comparator --cmp--> kadsense_ctrl
+   car_n -|Cb|-+      |                ^    ^              |       ^ chop               ^ cmp_clk           |
+   car_p -|Cc|-+- sn -+             fb |    | dac          |                                                |
+   car_n -|Cd|-+      |             dda_fb <+--------------+                                                |
+           reset_sw <- rst_sense gated by the carrier    trim_dac <-- trim[5:0], search, chop <-------------+
+
+========== ==============================================================================
+Block      Function
+========== ==============================================================================
+reset_sw   one PMOS a node (0.2 um by 0.13 um, nwell at vrst), closed in the carrier's low phase while rst_sense is high
+preamp     NMOS pair of 120 um by 0.4 um near weak inversion, diode loads, gain 4.4
+dda_in     main, feedback and trim PMOS pairs of the three-input DDA, cross-coupled pair for dc gain
+dda_out    class-A second stage, Miller compensation, output CMFB to vcmo
+dda_fb     rppd divider (beta 1/22.9) and the dc path: integrator on 25 pF and injector, the 10 kHz high-pass
+trim_dac   6-bit binary current steering with a half-LSB rounding source, commutated by the carrier
+demod      transmission-gate quad, opened whole while hold is high; 2 x 400 kOhm and 3.8 pF to the filter output
+comparator two gain stages ahead of a StrongARM and an SR latch
+bias       mirrors for the amplifiers, replicas for vrst and vcmi, a divider for vcmo
+========== ==============================================================================
+
+The preamp and dda_in form the core, drawn from the kit's SG13_dev PCells by
+scripts/draw_core.py with common-centroid input, main and feedback pairs; every
+bench of the channel simulates its extraction (capacitance only).
+
+.. image:: core_layout.png
+
+Pins
+----
+
+The analog channel (cir/kadsense.spice):
+
+========================= ======= ==============================================================
+Pin                       Dir     Function
+========================= ======= ==============================================================
+vdd, vss                  supply  1.2 V nominal, 1.08 to 1.32 V
+ibias                     in      bias current, 10 uA into the pin
+sp, sn                    in      sense nodes, to the bridge's two midpoints
+car                       in      1 MHz carrier, logic level, as the one that drives the bridge
+rst_sense                 in      sense-node reset, gated inside by the carrier's low phase
+hold                      in      opens the demodulator's whole switch quad
+cmp_clk                   in      comparator strobe, rising edge
+search                    in      switches the DAC's half-LSB rounding source on
+trim0 .. trim5            in      DAC code, offset binary (32 cancels nothing)
+cmp                       out     comparator latch, high when the residual is positive
+out_p, out_n              out     DDA outputs (test and monitor)
+lp_p, lp_n                out     filter outputs, the channel's baseband output
+vrst                      out     reset level of the sense nodes (test and monitor)
+========================= ======= ==============================================================
+
+The logic (rtl/kadsense_ctrl.sv):
+
+========== ===== =================================================================
+Pin        Dir   Function
+========== ===== =================================================================
+clk        in    2 MHz, one period a carrier half-period
+rst_n      in    asynchronous reset, active low
+car        in    the carrier; a frame starts at a rising clock edge that sees it high
+cmp        in    the comparator's latch
+trim[5:0]  out   DAC code
+search     out   high until the code stands
+rst_sense  out   first clock period of each frame, and held through the wait frames
+hold       out   first two clock periods of each frame once the code stands
+cmp_clk    out   comparator strobe in the low clock phase at the end of each trial
+done       out   the code stands
+========== ===== =================================================================
+
+Operating conditions
+--------------------
+
+========================= =================== =======================================
+Condition                 Range               Corner of the sign-off
+========================= =================== =======================================
+supply                    1.08 to 1.32 V      ss_cold 1.08 V, tt 1.2 V, ff_hot 1.32 V
+temperature               -20 to 85 C         ss_cold -20 C, tt 27 C, ff_hot 85 C
+process and passives      ss/wcs to ff/bcs    ss_cold slow, ff_hot fast
+carrier                   1 MHz square wave   rail to rail, 5 ns edges, 200 Ohm source
+logic clock               2 MHz               carrier toggles 25 ns after each rising edge
+bias current              10 uA               into ibias
+sensor                    4 x 20 fF bridge    100 fF of interconnect on each sense node
+imbalance                 +-2.6 fF            the DAC spans +-3.65 fF at tt
+========================= =================== =======================================
+
+Operation
+---------
+
+**Reset.** A frame is 16 clock periods (8 us). The logic raises rst_sense for the
+first clock period of each frame, in the carrier's low phase, and the switch
+returns both sense nodes to vrst; the release falls 25 ns before the next carrier
+edge. Through the five wait frames after rst_n rises, rst_sense stays high, so
+the switch closes in every low half-period and brings the nodes from the supply
+ramp to vrst before the first trial. Once the code stands, hold opens the
+demodulator for the first two clock periods of each frame, so every sampled
+reset level meets 7 high and 7 low half-periods and its kT/C sample cancels to
+first order.
+
+**Search.** After the wait frames, the logic tries each trim bit from the MSB for
+three frames (24 us), strobes the comparator at the falling clock edge in the
+last period of the third frame and reads the latched result half a period later.
+While search is high a half-LSB source in the DAC pulls every decision half an
+LSB low, so the code lands within half an LSB of the imbalance. The search takes
+23 frames and the code stands 184.75 us after reset; search then falls and done
+rises.
+
+.. image:: null_pos_tt.png
+
+The plot is the whole channel on transistors nulling +2 fF at tt (bench
+null_pos, core extracted, made by scripts/plot_search.py): the trim code during
+the search and the filter output, which settles to the residual and then answers
+the bench's 0.4 fF reference step.
+
+Results
+-------
+
+Every figure below comes from one run of ``signoff run signoff/kadsense.toml`` in
+.ci/run on a clean clone, named in the table's heading. "transistors, core
+extracted" means the channel on transistors with the drawn core from its
+extraction; "transistors, schematic" marks the benches that hold no core; "model"
+is the real-number model with parameters from the same run's block simulations;
+"Icarus" and "OpenROAD" are the logic's bench and flow. A stretch row is printed
+and gates nothing.
+
+.. include:: results.rst
+
+The noise figures are estimates from ngspice's .noise analysis of the channel at
+rest. .noise sees neither the reset's sampled kT/C noise nor the DAC's
+low-frequency noise, which the commutation moves up to the carrier. The
+real-number model carries both: its kT/C sample enters the node at every reset
+release and goes through the model's own amplifier, dc path, demodulator with the
+hold and filter, and its DAC level carries the .noise density of the DAC's output
+at 1 kHz. The model bench prints the model's response to a 1 mV reset sample
+summed over eight frames (model_resp_sum_hold and model_resp_sum_low), beside
+the transistor pedestal benches' pedestal_hold and pedestal_low.
+
+Curves
+------
+
+Gain and phase from the sense nodes to the DDA output, and the input-referred
+noise density at the sense nodes, at the three corners (benches ac and noise,
+core extracted; scripts/plot_datasheet.py):
+
+.. image:: gain_phase.png
+
+.. image:: input_noise.png
+
+The real-number model against the transistors on the 0.4 fF step at code 32 with
+the rounding unit on, at tt (bench model; scripts/plot_datasheet.py). The
+agreement row compares the mean over frames 5 and 6 after the step, each less
+its mean over frames 1 and 2:
+
+.. image:: model_step.png
+
+The search over +-2.6 fF from the model (``make transfer``, doc/transfer.rst):
+
+.. image:: transfer.png
+
+The model's output noise referred to one sense capacitor (``make spectrum``,
+doc/noise_spectrum.rst):
+
+.. image:: noise_spectrum.png
+
+The input pair's width against the capacitance-referred noise on the loaded
+preamp (``make sweep``, doc/input_sweep.rst):
+
+.. image:: input_sweep.png
+
+Limits of this issue of the design
+----------------------------------
+
+signoff/pending lists what is not met, with its best figure. The
+specification's matched input pair (gate capacitance equal to the sensor and
+interconnect capacitance) is not the one built: the 120 um pair's input
+capacitance is three times the 145 fF of sensor and wiring, and three attempts at
+the matched 40 um pair are recorded in doc/failures.rst.
