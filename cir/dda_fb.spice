@@ -3,17 +3,17 @@
 * joined in the channel and broken by the stab bench's probe.
 .subckt dda_fb div_p div_n sense_p sense_n fb_p fb_n int_x int_y vcmi pbias vdd vss
 
-* divider, beta 1/22.9, R1 || R2 = 10.9k
+* divider, beta 1/25, R1 || R2 = 10k
 xr1p div_p fb_p vss rppd w=1u l=962u $ R1 250 kOhm
 xr1n div_n fb_n vss rppd w=1u l=962u $ matched to xr1p
-xr2p fb_p vcmi vss rppd w=1u l=44u $ R2 11.4 kOhm, beta 1/22.9: centres the gain with the gain loop at T 11
-xr2n fb_n vcmi vss rppd w=1u l=44u $ matched to xr2p
+xr2p fb_p vcmi vss rppd w=1u l=40u $ R2 10.4 kOhm, beta 1/25
+xr2n fb_n vcmi vss rppd w=1u l=40u $ matched to xr2p
 
 * integrator; input resistors carry the whole output swing
 xrip sense_p im vss rppd w=0.5u l=6160u $ 3.2 MOhm, takes the whole output swing
 xrin sense_n ip vss rppd w=0.5u l=6160u $ matched to xrip
-xcip im int_y cap_cmim w=129u l=129u $ 25 pF, corner under 14 kHz at ff 1.32 V -20 C with the gain loop's dc gain
-xcin ip vcmi cap_cmim w=129u l=129u $ matched to xcip
+xcip im int_y cap_cmim w=124u l=124u $ 23 pF, holds the corner under 14 kHz at ff 1.32 V -20 C (make crossings)
+xcin ip vcmi cap_cmim w=124u l=124u $ matched to xcip
 
 * offset amplifier, two stages for dc gain, 8 uA
 xot ot pbias vdd vdd sg13_lv_pmos w=3.2u l=2u $ tail, 4 uA

@@ -3,7 +3,7 @@
 
 * main pair, 60 uA tail
 xtm tm pbias vdd vdd sg13_lv_pmos w=48u l=2u ng=6 $ 6 pbias units, 60 uA
-xmp o1_p pre_p tm vdd sg13_lv_pmos w=12u l=0.5u ng=4 $ small Cgs keeps the preamp pole above 250 MHz
+xmp o1_p pre_p tm vdd sg13_lv_pmos w=12u l=0.5u ng=4 $ small Cgs keeps the preamp pole above 250 MHz; gain-loop T about 5.5 at 1 MHz
 xmn o1_n pre_n tm vdd sg13_lv_pmos w=12u l=0.5u ng=4 $ matched to xmp
 
 * feedback pair, equal to the main pair
@@ -21,11 +21,6 @@ xrd tdp tdn vss rppd w=1u l=7.95u b=5 ps=0.18u $ 14 kOhm, linear over +-100 mV; 
 * NMOS loads, about 70 uA each
 xlp o1_p cm1_gate vss vss sg13_lv_nmos w=10u l=1u ng=2 $ long L for output resistance
 xln o1_n cm1_gate vss vss sg13_lv_nmos w=10u l=1u ng=2 $ matched to xlp
-
-* cross-coupled pair for dc gain. Its gm cancels 50 to 70 % of the o1 conductance
-* over the corners and crossings; a gm above that conductance latches the first stage.
-xxp o1_p o1_n vss vss sg13_lv_nmos w=0.7u l=2u ng=2 $ T of 11 at 1 MHz; at l=2u its share moved least over the corners
-xxn o1_n o1_p vss vss sg13_lv_nmos w=0.7u l=2u ng=2 $ matched to xxp
 
 * common-mode sense; the load gates follow the o1 average
 xrcp o1_p cm1_ctl vss rppd w=0.5u l=11.33u b=31 ps=0.18u $ 200 kOhm, light load on o1; 32 segments, 385 um in all

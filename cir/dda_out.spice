@@ -27,8 +27,8 @@ xlp out_p cm2_gate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8 $ short L, 28 fF of gat
 xln out_n cm2_gate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8 $ matched to xlp
 
 * Miller compensation with nulling resistors
-xccp o1_p zp cap_cmim w=6.8u l=6.8u $ 69 fF, gain loop crosses near 12 MHz
-xccn o1_n zn cap_cmim w=6.8u l=6.8u $ matched to xccp
+xccp o1_p zp cap_cmim w=9.5u l=9.5u $ 135 fF, sets the gain-loop crossing
+xccn o1_n zn cap_cmim w=9.5u l=9.5u $ matched to xccp
 xrzp zp out_p vss rppd w=1u l=6u $ 1.6 kOhm nulling resistor
 xrzn zn out_n vss rppd w=1u l=6u $ matched to xrzp
 

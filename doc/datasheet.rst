@@ -29,9 +29,9 @@ Block      Function
 ========== ==============================================================================
 reset_sw   one PMOS a node (0.2 um by 0.13 um, nwell at vrst), closed in the carrier's low phase while rst_sense is high
 preamp     NMOS pair of 120 um by 0.4 um near weak inversion, diode loads, gain 4.4
-dda_in     main, feedback and trim PMOS pairs of the three-input DDA, cross-coupled pair for dc gain
+dda_in     main, feedback and trim PMOS pairs of the three-input DDA
 dda_out    class-A second stage, Miller compensation, output CMFB to vcmo
-dda_fb     rppd divider (beta 1/22.9) and the dc path: integrator on 25 pF and injector, the 10 kHz high-pass
+dda_fb     rppd divider (beta 1/25) and the dc path: integrator on 23 pF and injector, the 10 kHz high-pass
 trim_dac   6-bit binary current steering with a half-LSB rounding source, commutated by the carrier
 demod      transmission-gate quad, opened whole while hold is high; 2 x 400 kOhm and 3.8 pF to the filter output
 comparator two gain stages ahead of a StrongARM and an SR latch

@@ -243,13 +243,21 @@ of the corners and crossings, the most at ff 1.32 V -20 C. L = 2 um was chosen
 because that share moved least over the corners in hand runs at 1, 2 and 4 um.
 The channel gain at ss_cold rises to 41.32 dB, 0.18 dB inside the row, because
 the preamp's gain of 4.4 was set for the lower T.
-The third attempt is built, with the divider's R2 lengthened from 40 to 44 um
-(beta 1/25 to 1/22.9) to bring the gain back to the middle of its row. Runs of
-the ac and stab benches at the three corners
-(``signoff sim signoff/kadsense.toml ac|stab --corner C``) then read a gain of
-40.10, 40.66 and 39.46 dB, a high-pass corner of 10.39, 9.58 and 11.29 kHz, a
-pm_gain of 60.6, 64.5 and 58.4 degrees and T of 12.4, 11.4 and 12.3 at 1 MHz
-(tt, ss_cold, ff_hot). T is now the project row gain_loop_t on the stab bench.
+The third attempt was then built, with the divider's R2 lengthened from 40 to
+44 um (beta 1/25 to 1/22.9) to bring the gain back to the middle of its row.
+Runs of the ac and stab benches at the three corners
+(``signoff sim signoff/kadsense.toml ac|stab --corner C``) read a gain of 40.10,
+40.66 and 39.46 dB, a high-pass corner of 10.39, 9.58 and 11.29 kHz, a pm_gain
+of 60.6, 64.5 and 58.4 degrees and T of 12.4, 11.4 and 12.3 at 1 MHz (tt,
+ss_cold, ff_hot), but make crossings read T of 8.76 at ss 1.08 V 85 C, and the
+model bench at tt (``signoff sim signoff/kadsense.toml model --corner tt``) read
+an agreement of 32.35 % against 3. The run starts from an operating point at
+which the DDA's output sat 0.48 V off (0.02 V on o1), and the dc path took
+several frames to bring it back, so the baseline frames were not settled; with
+the settled frame 2 as baseline the transistors' step was still 3.5 % above the
+model's (37.47 against 36.16 mV), against 0.2 % before, and the cause of either
+was not found. The design went back to the halved pairs with T of about 5.5,
+and the row stands in signoff/pending.
 
 Input pair against the node capacitance
 ---------------------------------------

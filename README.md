@@ -110,9 +110,9 @@ list.
 |---|---|
 | reset_sw | one PMOS of 0.2 um by 0.13 um per node, the smallest that settles the node at ss_cold (the kit's minimum 0.15 um does not), nwell at vrst |
 | preamp | NMOS pair (120u/0.4u, near weak inversion) with diode-connected NMOS loads, 114 uA tail, 15 uA PMOS bleed a side, gain 4.4 |
-| dda_in | main, feedback and trim PMOS pairs into NMOS loads with a resistive CMFB, and a cross-coupled NMOS pair that cancels about 60 % of the loads' conductance for a gain-loop T of 11 at 1 MHz |
+| dda_in | main, feedback and trim PMOS pairs into NMOS loads with a resistive CMFB |
 | dda_out | class-A second stage with Miller compensation; PMOS loads mirrored from one driver finger a side, with the output CMFB adding its current at that mirror |
-| dda_fb | rppd divider (beta 1/22.9) and the dc path: two-stage offset amplifier integrating on 25 pF of cap_cmim, and a degenerated injector into fb |
+| dda_fb | rppd divider (beta 1/25) and the dc path: two-stage offset amplifier integrating on 23 pF of cap_cmim, and a degenerated injector into fb |
 | trim_dac | 6-bit binary current steering, half-LSB rounding source, full scale set by an rppd ratio against a near zero-TC vref, commutating quad |
 | demod | transmission-gate quad of L = 1 um, opened whole while hold is high, 2 x 400 kOhm rppd and 3.8 pF cap_cmim (47 kHz with the comparator's load) |
 | comparator | two resistively loaded gain stages (the first a 24u/4u pair) ahead of a StrongARM and a buffered NAND SR latch |
