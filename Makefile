@@ -45,7 +45,7 @@ signoff: rtl core-gds
 # Main job: the whole channel nulls +2 fF at typical, with a plot of the search
 null: rtl venv core-gds
 	@echo "null: bench null_pos at tt, the whole channel with the core extracted and the logic"
-	@echo "  under d_cosim, searching out +2 fF (one run, about 12 minutes); signoff prints the"
+	@echo "  under d_cosim, searching out +2 fF (one run, about 7 minutes); signoff prints the"
 	@echo "  residual and the code when it ends"
 	signoff sim $(CONFIG) null_pos --corner tt --out build/null
 	$(VPY) scripts/plot_search.py build/null/spec/null_pos/tt doc/null_pos_tt.png
@@ -66,7 +66,7 @@ crossings: rtl venv
 
 mismatch-null: rtl venv
 	@echo "mismatch-null: null_pos and null_neg, 8 mismatch samples at tt and ss_cold"
-	@echo "  (32 whole-channel runs of about 14 minutes of CPU each: about an hour on 8 cores)"
+	@echo "  (32 whole-channel runs of about 7 minutes of CPU each: about 45 minutes on 8 cores)"
 	$(VPY) scripts/mismatch_null.py
 	@echo "mismatch-null: each sample's residual and code are in doc/mismatch_null.rst"
 

@@ -189,5 +189,4 @@ which test or run in this project covers it. Severity is the reviewers' own.
        carrier-gated switch closes in every low half-period until the first
        trial.
      - rows residual_pos and residual_neg; Icarus bench rst_sense checks;
-       make mismatch-null at tt and ss_cold (doc/mismatch_null.rst, run
-       with the 0.15 um switch)
+       make mismatch-null at tt and ss_cold (doc/mismatch_null.rst)

@@ -64,7 +64,7 @@ Two commands do all the set-up on a fresh machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make null` | builds the logic and the core's GDS, runs the whole channel nulling +2 fF at tt with the core extracted (about 10 minutes of CPU) and plots the search into doc/null_pos_tt.png |
+| `make null` | builds the logic and the core's GDS, runs the whole channel nulling +2 fF at tt with the core extracted (about 7 minutes of CPU) and plots the search into doc/null_pos_tt.png |
 | `make test` | builds the logic and the core's GDS, runs the unit tests, then `signoff run` on signoff/core.toml and signoff/kadsense.toml |
 
 `.ci/run` installs what the tests need and calls `make test`, then prints the
@@ -78,7 +78,7 @@ starts and writes its table into doc/, misses included:
 |---|---|
 | `make sweep` | input pair width against capacitance-referred noise at tt, doc/input_sweep.rst and .png (about a minute) |
 | `make crossings` | each block's short bench at ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -20 C and tt with the passives at wcs and bcs, doc/crossings.rst (a few minutes) |
-| `make mismatch-null` | null_pos and null_neg on 8 fixed-seed mismatch samples at tt and ss_cold, doc/mismatch_null.rst (about an hour on 8 cores) |
+| `make mismatch-null` | null_pos and null_neg on 8 fixed-seed mismatch samples at tt and ss_cold, doc/mismatch_null.rst (about 45 minutes on 8 cores) |
 | `make transfer` | the search around the real-number model at 53 imbalances over +-2.6 fF, doc/transfer.rst and .png (under a minute) |
 | `make spectrum` | a 20 ms noise record of the real-number model, referred to one sense capacitor, doc/noise_spectrum.rst and .png (about 3 minutes) |
 | `make core-gds`, `make core-png` | the core's GDS in build/gds, and doc/core_layout.png |
