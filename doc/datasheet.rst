@@ -141,6 +141,11 @@ and gates nothing.
 
 .. include:: results.rst
 
+The drawn core alone (signoff/core.toml, from its extraction, the same CI run)
+reads an input-referred noise at 1 MHz of 9.73, 8.59 and 11.08 nV/rtHz at tt,
+ss_cold and ff_hot against its row core_noise of 15, with DRC clean and LVS
+matched. Both configurations ended SIGNOFF PASS in that run.
+
 The noise figures are estimates from ngspice's .noise analysis of the channel at
 rest. .noise sees neither the reset's sampled kT/C noise nor the DAC's
 low-frequency noise, which the commutation moves up to the carrier. The
@@ -169,6 +174,10 @@ its mean over frames 1 and 2:
 
 .. image:: model_step.png
 
+The transistor run starts from an operating point rather than from a supply
+ramp, so its filter output still settles during the first frames (about 1 mV
+over frames 1 and 2); the model starts settled.
+
 The search over +-2.6 fF from the model (``make transfer``, doc/transfer.rst):
 
 .. image:: transfer.png
@@ -183,11 +192,19 @@ preamp (``make sweep``, doc/input_sweep.rst):
 
 .. image:: input_sweep.png
 
-Limits of this issue of the design
-----------------------------------
+Open items
+----------
 
-signoff/pending lists what is not met, with its best figure. The
-specification's matched input pair (gate capacitance equal to the sensor and
-interconnect capacitance) is not the one built: the 120 um pair's input
-capacitance is three times the 145 fF of sensor and wiring, and three attempts at
-the matched 40 um pair are recorded in doc/failures.rst.
+signoff/pending lists what is not met, with its best figure; CI prints it.
+input_match and gain_loop have three recorded attempts each in
+doc/failures.rst. The wiring on the sense nodes is mostly fringe along the wide
+input pair's gate edges, so sense_wiring follows input_match. The gain row
+itself is met at every corner.
+
+============ ============================================= ==========================================
+Item         Figure                                        Plan
+============ ============================================= ==========================================
+input_match  input pair 120 um, 444 fF of gate capacitance matched to the 145 fF of sensor and wiring
+sense_wiring 15.7 fF on sp, 14.6 fF on sn, extracted       10 fF or less a node
+gain_loop    T of 5.3 to 5.5 at 1 MHz (stab bench)         10 or more
+============ ============================================= ==========================================

@@ -90,7 +90,8 @@ def cells(row, measured):
     for corner in CORNERS:
         hits = [values for where, values in measured.items() if where.split(",")[0] == corner]
         if not hits:
-            wanted = row.get("corners")
+            # mismatch samples run at the typical corner unless the row names others
+            wanted = row.get("corners") or (["tt"] if row.get("samples") else None)
             out.append("" if wanted and corner not in wanted else "not measured")
             continue
         values = [value for group in hits for value in group]
@@ -128,7 +129,7 @@ END = "<!-- end of results -->"
 def markdown(header, lines):
     out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for line in lines:
-        out.append("| " + " | ".join(str(item).replace("|", "\\|") for item in line) + " |")
+        out.append("| " + " | ".join((str(item) or "..").replace("|", "\\|") for item in line) + " |")
     return out
 
 

@@ -9,7 +9,7 @@ def test_values_grouped_by_row_and_corner(tmp_path):
                     "offset,\"tt, 3sigma of 30 samples\",2.9,mV,schematic\n")
     values = datasheet_table.read_values(str(path))
     row = {"name": "offset", "figure": "offset.vos_mv", "min": -10, "max": 10, "samples": 30, "statistic": "3sigma"}
-    assert datasheet_table.cells(row, values["offset"])[0] == "-2.5 .. 2.9 (3sigma, 30 samples)"
+    assert datasheet_table.cells(row, values["offset"]) == ["-2.5 .. 2.9 (3sigma, 30 samples)", "", ""]
     gain = {"name": "gain", "figure": "ac.gain_db"}
     assert datasheet_table.cells(gain, values["gain"]) == ["40.1", "not measured", "not measured"]
 
@@ -42,6 +42,8 @@ def test_readme_block_replaced(tmp_path):
     line = [row for row in text.splitlines() if row.startswith("| gain:")][0]
     assert "| 38.5 to 41.5 | dB | 40.1 | 40.6 | 39.5 |" in line
     assert "gain" in out.read_text()
+    supply = [row for row in text.splitlines() if row.startswith("| supply:")][0]
+    assert "| not measured | .. | .. |" in supply
 
 
 def test_readme_without_markers_fails(tmp_path):
