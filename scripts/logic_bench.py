@@ -73,8 +73,8 @@ def execute(step):
 def run(folder, jobs):
     standin = os.path.join(folder, "kadsense_ctrl_tb.vvp")
     model = os.path.join(folder, "kadsense_model_tb.vvp")
-    execute(["iverilog", "-g2012", "-o", standin] + STANDIN_SOURCES)
-    execute(["iverilog", "-g2012", "-I", "rtl", "-s", "kadsense_model_tb", "-o", model] + MODEL_SOURCES)
+    execute(["iverilog", "-g2012", "-I", "tests/rtl", "-o", standin] + STANDIN_SOURCES)
+    execute(["iverilog", "-g2012", "-I", "rtl", "-I", "tests/rtl", "-s", "kadsense_model_tb", "-o", model] + MODEL_SOURCES)
 
     steps = [["vvp", "-n", standin]]
     steps += [["vvp", "-n", model, f"+part={part}", f"+parts={PARTS}"] for part in range(PARTS)]

@@ -315,20 +315,24 @@ def pedestal_sum(time, value):
     return sum(window_mean(time, value, start + k * FRAME, start + (k + 1) * FRAME) - base for k in range(8))
 
 
-def noise_floor(time, value, sample, sensitivity):
-    """(per capacitor, as an imbalance) noise floor in aF/rtHz from a mV record."""
-    data = numpy.array([v for t, v in zip(time, value) if t >= NOISE_SKIP])
-    if len(data) < 2 * NOISE_SEGMENT:
+def welch(time, value, sample, segment, skip):
+    """(frequency, one-sided power density) of a record from skip on, by Welch's
+    method with Hann windows of segment points and half overlap."""
+    data = numpy.array([v for t, v in zip(time, value) if t >= skip])
+    if len(data) < 2 * segment:
         raise BenchError("the noise record is too short")
-    window = numpy.hanning(NOISE_SEGMENT)
+    window = numpy.hanning(segment)
     scale = 2 * sample / numpy.sum(window ** 2)
     spectra = []
-    for first in range(0, len(data) - NOISE_SEGMENT + 1, NOISE_SEGMENT // 2):
-        part = data[first:first + NOISE_SEGMENT]
-        part = (part - part.mean()) * window
-        spectra.append(numpy.abs(numpy.fft.rfft(part)) ** 2 * scale)
-    density = numpy.mean(spectra, axis=0)
-    freq = numpy.fft.rfftfreq(NOISE_SEGMENT, sample)
+    for first in range(0, len(data) - segment + 1, segment // 2):
+        part = data[first:first + segment]
+        spectra.append(numpy.abs(numpy.fft.rfft((part - part.mean()) * window)) ** 2 * scale)
+    return numpy.fft.rfftfreq(segment, sample), numpy.mean(spectra, axis=0)
+
+
+def noise_floor(time, value, sample, sensitivity):
+    """(per capacitor, as an imbalance) noise floor in aF/rtHz from a mV record."""
+    freq, density = welch(time, value, sample, NOISE_SEGMENT, NOISE_SKIP)
     band = (freq >= NOISE_BAND[0]) & (freq <= NOISE_BAND[1])
     floor_mv = math.sqrt(float(numpy.mean(density[band])))
     bridge = floor_mv / abs(sensitivity) * 1e3

@@ -202,16 +202,13 @@ def plot_transfer(rows):
 
 def density(time, value, sample):
     """(frequency, one-sided density) of a record by Welch's method, Hann windows, half overlap."""
-    data = numpy.array([v for t, v in zip(time, value) if t >= SPECTRUM_SKIP])
-    if len(data) < 2 * SPECTRUM_SEGMENT:
-        raise RecordError("the noise record is too short")
-    window = numpy.hanning(SPECTRUM_SEGMENT)
-    scale = 2 * sample / numpy.sum(window ** 2)
-    spectra = []
-    for first in range(0, len(data) - SPECTRUM_SEGMENT + 1, SPECTRUM_SEGMENT // 2):
-        part = data[first:first + SPECTRUM_SEGMENT]
-        spectra.append(numpy.abs(numpy.fft.rfft((part - part.mean()) * window)) ** 2 * scale)
-    return numpy.fft.rfftfreq(SPECTRUM_SEGMENT, sample), numpy.sqrt(numpy.mean(spectra, axis=0))
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    from model_bench import BenchError, welch
+    try:
+        freq, power = welch(time, value, sample, SPECTRUM_SEGMENT, SPECTRUM_SKIP)
+    except BenchError as error:
+        raise RecordError(str(error)) from None
+    return freq, numpy.sqrt(power)
 
 
 def read_record(path):
