@@ -87,8 +87,8 @@ alone (signoff/core.toml) reads an input-referred noise of 9.73, 8.59 and
 The noise figures are estimates from .noise, which sees neither the reset's
 sampled kT/C noise nor the DAC's low-frequency noise moved to the carrier; the
 real-number model carries both, and the pedestal rows bound the first. Each
-whole-channel run took 4.8 to 8.4 minutes of CPU in that CI run, with eight runs
-at once on eight cores, and CI took 20 minutes of wall time.
+whole-channel run took 5.2 to 9.1 minutes of CPU in that CI run, with eight runs
+at once on eight cores, and CI took 21 minutes of wall time.
 
 The limits of the two pedestal rows come from the plan's arithmetic. A reset's
 kT/C sample of 158 uV differential, held for one 8 us frame, gives about
