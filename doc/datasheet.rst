@@ -169,14 +169,16 @@ core extracted; scripts/plot_datasheet.py):
 
 The real-number model against the transistors on the 0.4 fF step at code 32 with
 the rounding unit on, at tt (bench model; scripts/plot_datasheet.py). The
-agreement row compares the mean over frames 5 and 6 after the step, each less
-its mean over frames 1 and 2:
+agreement row compares the mean over frames 7 and 8, after the step in frame 5,
+each less its mean over frames 3 and 4:
 
 .. image:: model_step.png
 
 The transistor run starts from an operating point rather than from a supply
-ramp, so its filter output still settles during the first frames (about 1 mV
-over frames 1 and 2); the model starts settled.
+ramp, so its filter output settles over the first frames (-16.7 mV in frame 0,
+0.95 and 0.60 mV in frames 3 and 4 in a run at tt); the baseline is therefore
+taken over frames 3 and 4, where it still moves by about 1 % of the step a
+frame. The model starts settled.
 
 The search over +-2.6 fF from the model (``make transfer``, doc/transfer.rst):
 

@@ -3,7 +3,7 @@
 
 // sense node
 localparam real K_NODE_MV_PER_FF = 1.86364;     // differential node step per fF, 1.2 V carrier
-localparam real RESET_TAU_NS     = 54.8435;     // reset switch settling
+localparam real RESET_TAU_NS     = 55.1045;     // reset switch settling
 localparam real KTC_UV           = 113.453;     // kT/C sample, differential rms
 
 // amplifier, node to DDA output
@@ -31,7 +31,7 @@ localparam real ROUNDING_FF_SET  = -0.0580228;  // shift of every level while se
 localparam real DAC_NOISE_AF     = 0.00166358;  // low-frequency level noise, aF/rtHz
 
 // comparator
-localparam real SENS_MV_PER_FF   = 88.5161;     // filter output per fF on transistors, hold pulsing
+localparam real SENS_MV_PER_FF   = 88.0826;     // filter output per fF on transistors, hold pulsing
 
 // not extracted
 localparam real DAC_NOISE_KHZ    = 100;         // band of the DAC's level noise

@@ -8,11 +8,11 @@ DDA output's response to the carrier's edges through the sensor and through the
 DAC, and the demodulator's switching instants. The demodulator bench gives the
 filter corner. The model is then compiled in Icarus with those figures and set
 against a whole-channel transistor run at code 32 with the rounding unit on, bench
-clocks and a 0.4 fF step at 26.7 us.
+clocks and a 0.4 fF step at 42.7 us.
 
 agreement_pct is 100 |Dm - Dt| / |Dt|, where D is the mean of the filter output
-(lp_p - lp_n) over frames 5 and 6 (40.5 to 56.5 us) less its mean over frames 1 and
-2 (8.5 to 24.5 us), Dt on transistors and Dm on the model under the same clocks and
+(lp_p - lp_n) over frames 7 and 8 (56.5 to 72.5 us) less its mean over frames 3 and
+4 (24.5 to 40.5 us), Dt on transistors and Dm on the model under the same clocks and
 step. shape_pct is the rms difference of the two step responses (each less its own
 baseline) from the step to the end of frame 6, over |Dt|.
 
@@ -50,10 +50,12 @@ CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 FRAME = 8e-6
 FIRST_FRAME = 0.5e-6
 STEP_FF = 0.4
-STEP_AT = 26.7e-6
-STOP = 56.5e-6
-BASE_FRAMES = (1, 2)
-READ_FRAMES = (5, 6)
+# The transistor run starts from an operating point and its filter output settles
+# over the first frames, so the baseline is frames 3 and 4.
+STEP_AT = 42.7e-6
+STOP = 72.5e-6
+BASE_FRAMES = (3, 4)
+READ_FRAMES = (7, 8)
 SWITCH_WINDOW = 0.47e-6
 
 # carrier edges of the step transients: sources start their edges at 25 ns + k x 500 ns
@@ -296,10 +298,10 @@ def shape_difference(transistor, model, height):
 
 
 def switch_tau(time, node):
-    """Reset switch time constant from the node offset that the step leaves in frame 3."""
-    reference = window_mean(time, node, 25.6e-6, 25.95e-6)
-    before = window_mean(time, node, 31.6e-6, 31.95e-6) - reference
-    after = window_mean(time, node, 33.6e-6, 33.95e-6) - reference
+    """Reset switch time constant from the node offset that the step leaves in its frame."""
+    reference = window_mean(time, node, STEP_AT - 1.1e-6, STEP_AT - 0.75e-6)
+    before = window_mean(time, node, STEP_AT + 4.9e-6, STEP_AT + 5.25e-6) - reference
+    after = window_mean(time, node, STEP_AT + 6.9e-6, STEP_AT + 7.25e-6) - reference
     if abs(before) < 1e-5:
         raise BenchError(f"the step leaves {before * 1e3:.3g} mV on the node")
     ratio = min(abs(before / after) if after else 1e4, 1e4)

@@ -36,7 +36,7 @@ def curves(spec, bench, name, wanted):
 
 def step_records(spec):
     """((time s, mV) transistors, (time s, mV) model), each less its baseline mean."""
-    from model_bench import frames_mean, BASE_FRAMES
+    from model_bench import frames_mean, BASE_FRAMES, STEP_AT
 
     channel = os.path.join(spec, "model", "tt", "channel.txt")
     model = os.path.join(spec, "model", "tt", "model", "step.txt")
@@ -49,7 +49,7 @@ def step_records(spec):
     for time, value in ((time_t, [v * 1e3 for v in lpd]), ([t * 1e-9 for t in time_m], vfilt)):
         base = frames_mean(time, value, BASE_FRAMES)
         records.append((time, [v - base for v in value]))
-    return records
+    return records, STEP_AT
 
 
 def db(values):
@@ -64,7 +64,7 @@ def main(argv):
     try:
         ac = curves(argv[1], "ac", "ac_curve.txt", ("gain", "phase_deg"))
         noise = curves(argv[1], "noise", "noise_curve.txt", ("vn_curve",))
-        step = step_records(argv[1])
+        step, step_at = step_records(argv[1])
     except DataError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 2
@@ -106,7 +106,7 @@ def main(argv):
         axis.plot([t * 1e6 for t in time], value, style, label=label, linewidth=1)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("filter output less baseline (mV)")
-    axis.set_title("0.4 fF step at 26.7 us, code 32, tt", fontsize=9)
+    axis.set_title(f"0.4 fF step at {step_at * 1e6:.1f} us, code 32, tt", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()

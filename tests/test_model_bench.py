@@ -47,7 +47,8 @@ def record(height, base=-6.0):
 
 def test_agreement_arithmetic():
     transistor, model = record(44.0), record(45.32, base=-5.0)
-    start, stop = bench.FIRST_FRAME + 5 * bench.FRAME, bench.FIRST_FRAME + 7 * bench.FRAME
+    start = bench.FIRST_FRAME + bench.READ_FRAMES[0] * bench.FRAME
+    stop = bench.FIRST_FRAME + (bench.READ_FRAMES[-1] + 1) * bench.FRAME
     tail = 3.4e-6 / (stop - start) * (math.exp(-(start - bench.STEP_AT) / 3.4e-6)
                                       - math.exp(-(stop - bench.STEP_AT) / 3.4e-6))
     height_t, height_m, pct = bench.agreement(transistor, model)

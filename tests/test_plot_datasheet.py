@@ -30,12 +30,15 @@ def test_garbled_curve_fails(tmp_path):
 
 def test_step_records_less_baseline(tmp_path):
     import numpy
-    time = numpy.arange(0, 57e-6, 10e-9)
+    import model_bench
+    step_at = model_bench.STEP_AT
+    time = numpy.arange(0, model_bench.STOP + 0.5e-6, 10e-9)
     write(tmp_path / "model" / "tt" / "channel.txt",
-          "time lpd node\n" + "".join(f"{t:.9g} {0.01 if t > 26.7e-6 else -0.002} 0\n" for t in time))
+          "time lpd node\n" + "".join(f"{t:.9g} {0.01 if t > step_at else -0.002} 0\n" for t in time))
     write(tmp_path / "model" / "tt" / "model" / "step.txt",
-          "time vfilt vdda\n" + "".join(f"{t * 1e9:.4f} {8.0 if t > 26.7e-6 else -3.0} 0\n" for t in time))
-    (time_t, transistor), (time_m, model) = plot_datasheet.step_records(str(tmp_path))
+          "time vfilt vdda\n" + "".join(f"{t * 1e9:.4f} {8.0 if t > step_at else -3.0} 0\n" for t in time))
+    ((time_t, transistor), (time_m, model)), at = plot_datasheet.step_records(str(tmp_path))
+    assert at == step_at
     assert transistor[0] == pytest.approx(0.0, abs=1e-9)
     assert transistor[-1] == pytest.approx(12.0, rel=1e-6)
     assert model[-1] == pytest.approx(11.0, rel=1e-6)

@@ -2,9 +2,9 @@
 * Timing as bench/pedestal.inc: frames start at 0.5 us + k x 8 us, rst_sense is
 * period 0 and hold periods 0 and 1 of each frame. The run starts from the operating
 * point rather than from a supply ramp, to keep it short; the reset first closes at
-* 0.5 us, and frames 1 and 2 are the baseline. The
-* step rises over 100 ns from 26.7 us, in the carrier's low phase of frame 3, so it
-* also leaves a node offset that frame 4's reset removes.
+* 0.5 us, and frames 3 and 4 are the baseline. The
+* step rises over 100 ns from 42.7 us, in the carrier's low phase of frame 5, so it
+* also leaves a node offset that frame 6's reset removes.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cir/kadsense.spice
