@@ -365,3 +365,14 @@ as in CI.
 The null decks now take the second change (``set xtrtol=7`` and
 ``reltol=3e-4``), which leaves room under the plan's 12 minutes with eight runs at
 once; the pedestal decks are unchanged.
+
+Model bench baseline in the start-up transient
+----------------------------------------------
+The model bench's transistor run starts from an operating point, and its filter
+output read -16.7, 0.14 and 1.33 mV over frames 0 to 2, so a baseline over
+frames 1 and 2 still held part of the start-up. The agreement read 0.22 % on
+that baseline; with the built gain-loop attempt the same start left a 0.48 V
+offset at the DDA output and the agreement read 32 %. The step now lands in
+frame 5 and the baseline is frames 3 and 4 (0.95 and 0.60 mV), read against
+frames 7 and 8; ``signoff sim signoff/kadsense.toml model --corner tt`` then
+read 0.26 %.

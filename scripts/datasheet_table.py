@@ -163,7 +163,7 @@ def main(argv):
         if readme:
             described = [[f"{line[0]}: {row.get('about', '')}"] + line[1:] for row, line in zip(rows, lines)]
             with open(readme) as handle:
-                text = replace_block(handle.read(), markdown(
+                text = replace_block(handle.read(), [f"Figures of {argv[2]}.", ""] + markdown(
                     ["Row", "Limit", "Unit", "tt", "ss_cold", "ff_hot", "From"], described))
             with open(readme, "w") as handle:
                 handle.write(text)

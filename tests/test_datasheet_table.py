@@ -42,6 +42,7 @@ def test_readme_block_replaced(tmp_path):
     line = [row for row in text.splitlines() if row.startswith("| gain:")][0]
     assert "| 38.5 to 41.5 | dB | 40.1 | 40.6 | 39.5 |" in line
     assert "gain" in out.read_text()
+    assert "Figures of run." in text
     supply = [row for row in text.splitlines() if row.startswith("| supply:")][0]
     assert "| not measured | .. | .. |" in supply
 
