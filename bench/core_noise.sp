@@ -34,7 +34,7 @@ rdn dac_n vcmi 7k
 cop o1_p 0 250f
 con o1_n 0 250f
 
-xcore sp sn fb_p fb_n dac_p dac_n o1_p o1_n cm1 cm1 nbias pbias vdd 0 core
+xcore sp sn fb_p fb_n dac_p dac_n o1_p o1_n cm1 cm1 nbias pbias vrst vdd 0 core
 
 .control
 set wr_singlescale

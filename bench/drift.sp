@@ -14,7 +14,7 @@ xclk clk car_p car_n vdd 0 clocks
 xsense car_p car_n sp sn 0 0 sensor imbalance=0 leak=1p
 
 xbias ibias nbias pbias vrst vcmi vcmo vdd 0 bias
-xpre sp sn pre_p pre_n nbias vdd 0 preamp
+xpre sp sn pre_p pre_n vrst nbias vdd 0 preamp
 cpp pre_p 0 100f
 cpn pre_n 0 100f
 

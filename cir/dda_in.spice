@@ -1,26 +1,26 @@
 * dda_in: DDA first stage, three PMOS pairs into NMOS loads
 .subckt dda_in pre_p pre_n fb_p fb_n dac_p dac_n o1_p o1_n cm1_ctl cm1_gate pbias vdd vss
 
-* main pair, 60 uA tail
+* main pair, 60 uA tail, weak inversion in 5 um fingers
 xtm tm pbias vdd vdd sg13_lv_pmos w=48u l=2u ng=6 $ 6 pbias units, 60 uA
-xmp o1_p pre_p tm vdd sg13_lv_pmos w=12u l=0.5u ng=4 $ small Cgs keeps the preamp pole above 250 MHz; gain-loop T about 5.5 at 1 MHz
-xmn o1_n pre_n tm vdd sg13_lv_pmos w=12u l=0.5u ng=4 $ matched to xmp
+xmp o1_p pre_p tm vdd sg13_lv_pmos w=60u l=0.5u ng=12 $ wide for gm: gain-loop T 10 at 1 MHz, low Vsg
+xmn o1_n pre_n tm vdd sg13_lv_pmos w=60u l=0.5u ng=12 $ matched to xmp
 
 * feedback pair, equal to the main pair
 xtf tf pbias vdd vdd sg13_lv_pmos w=48u l=2u ng=6 $ 6 pbias units, 60 uA
-xfp o1_n fb_p tf vdd sg13_lv_pmos w=12u l=0.5u ng=4 $ equal to the main pair
-xfn o1_p fb_n tf vdd sg13_lv_pmos w=12u l=0.5u ng=4 $ equal to the main pair
+xfp o1_n fb_p tf vdd sg13_lv_pmos w=60u l=0.5u ng=12 $ equal to the main pair
+xfn o1_p fb_n tf vdd sg13_lv_pmos w=60u l=0.5u ng=12 $ equal to the main pair
 
 * trim pair; split tails and source resistor for linear range
-xtdp tdp pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2 $ 2 pbias units, 20 uA
-xtdn tdn pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2 $ 2 pbias units, 20 uA
-xdp o1_p dac_p tdp vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ about a fifth of the main gm, from the op point
-xdn o1_n dac_n tdn vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ matched to xdp
-xrd tdp tdn vss rppd w=1u l=7.95u b=5 ps=0.18u $ 14 kOhm, linear over +-100 mV; six segments, 54 um in all
+xtdp tdp pbias vdd vdd sg13_lv_pmos w=24u l=2u ng=3 $ 3 pbias units, 30 uA
+xtdn tdn pbias vdd vdd sg13_lv_pmos w=24u l=2u ng=3 $ 3 pbias units, 30 uA
+xdp o1_p dac_p tdp vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ about half the main gm with xrd, for the span at the matched node
+xdn o1_n dac_n tdn vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ matched to xdp
+xrd tdp tdn vss rppd w=2u l=9.6u b=1 ps=0.18u $ about 2.5 kOhm, sets the DAC span
 
-* NMOS loads, about 70 uA each
-xlp o1_p cm1_gate vss vss sg13_lv_nmos w=10u l=1u ng=2 $ long L for output resistance
-xln o1_n cm1_gate vss vss sg13_lv_nmos w=10u l=1u ng=2 $ matched to xlp
+* NMOS loads, about 90 uA each; the second stage mirrors them
+xlp o1_p cm1_gate vss vss sg13_lv_nmos w=16u l=2u ng=4 $ narrow for the drivers' current, second pole
+xln o1_n cm1_gate vss vss sg13_lv_nmos w=16u l=2u ng=4 $ matched to xlp
 
 * common-mode sense; the load gates follow the o1 average
 xrcp o1_p cm1_ctl vss rppd w=0.5u l=11.33u b=31 ps=0.18u $ 200 kOhm, light load on o1; 32 segments, 385 um in all

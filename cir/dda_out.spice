@@ -29,8 +29,8 @@ xln out_n cm2_gate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8 $ matched to xlp
 * Miller compensation with nulling resistors
 xccp o1_p zp cap_cmim w=9.5u l=9.5u $ 135 fF, sets the gain-loop crossing
 xccn o1_n zn cap_cmim w=9.5u l=9.5u $ matched to xccp
-xrzp zp out_p vss rppd w=1u l=6u $ 1.6 kOhm nulling resistor
-xrzn zn out_n vss rppd w=1u l=6u $ matched to xrzp
+xrzp zp out_p vss rppd w=1u l=12u $ 3.1 kOhm, zero in the left half-plane
+xrzn zn out_n vss rppd w=1u l=12u $ matched to xrzp
 
 * output common-mode sense; with the pair's gate it is a lag network
 xrsp out_p cms vss rppd w=0.5u l=770u $ 400 kOhm, light load on out

@@ -10,7 +10,7 @@ xsw sp sn vrst rst_b vdd vss reset_sw
 
 * amplifier; each loop's break ports are tied here. The DAC enters port 3
 * crossed, so that a code above 32 cancels a positive imbalance.
-xcore sp sn fb_p fb_n dac_n dac_p o1_p o1_n cm1 cm1 nbias pbias vdd vss core
+xcore sp sn fb_p fb_n dac_n dac_p o1_p o1_n cm1 cm1 nbias pbias vrst vdd vss core
 xout o1_p o1_n out_p out_n vcmo cm2 cm2 nbias pbias vdd vss dda_out
 xfb out_p out_n out_p out_n fb_p fb_n vint vint vcmi pbias vdd vss dda_fb
 
