@@ -168,17 +168,25 @@ core extracted; scripts/plot_datasheet.py):
 .. image:: input_noise.png
 
 The real-number model against the transistors on the 0.4 fF step at code 32 with
-the rounding unit on, at tt (bench model; scripts/plot_datasheet.py). The
-agreement row compares the mean over frames 7 and 8, after the step in frame 5,
-each less its mean over frames 3 and 4:
+the rounding unit on, at tt (bench model; scripts/plot_datasheet.py). The plot
+shows the transistor run with the step and the model, each less its mean over
+frames 3 and 4:
 
 .. image:: model_step.png
 
-The transistor run starts from an operating point rather than from a supply
+Each transistor run starts from an operating point rather than from a supply
 ramp, so its filter output settles over the first frames (-16.7 mV in frame 0,
-0.95 and 0.60 mV in frames 3 and 4 in a run at tt); the baseline is therefore
-taken over frames 3 and 4, where it still moves by about 1 % of the step a
-frame. The model starts settled.
+0.95 and 0.60 mV in frames 3 and 4 in a run at tt, about 1 % of the step a frame
+there, and less after them). The bench therefore runs the channel twice from the
+same operating point, with the step and without it, and the agreement row takes
+the transistors' step as the mean over frames 7 and 8, after the step in frame
+5, of the difference of the two runs' filter outputs, in which the start-up
+cancels. The model starts settled; its step is its mean over frames 7 and 8 less
+its mean over frames 3 and 4. In a run of the model bench at tt (``signoff sim
+signoff/kadsense.toml model --corner tt``, core extracted), the run without the
+step fell by 0.57 mV from frames 3 and 4 to frames 7 and 8, so the difference
+read a transistor step of 35.80 mV where the run with the step less its own
+baseline read 35.23 mV.
 
 The search over +-2.6 fF from the model (``make transfer``, doc/transfer.rst):
 

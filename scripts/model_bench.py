@@ -7,14 +7,20 @@ the DAC's levels, rounding unit and low-frequency noise, and two transients: the
 DDA output's response to the carrier's edges through the sensor and through the
 DAC, and the demodulator's switching instants. The demodulator bench gives the
 filter corner. The model is then compiled in Icarus with those figures and set
-against a whole-channel transistor run at code 32 with the rounding unit on, bench
-clocks and a 0.4 fF step at 42.7 us.
+against the whole channel on transistors at code 32 with the rounding unit on and
+bench clocks, run twice from the same operating point: once with a 0.4 fF step at
+42.7 us and once without it.
 
-agreement_pct is 100 |Dm - Dt| / |Dt|, where D is the mean of the filter output
-(lp_p - lp_n) over frames 7 and 8 (56.5 to 72.5 us) less its mean over frames 3 and
-4 (24.5 to 40.5 us), Dt on transistors and Dm on the model under the same clocks and
-step. shape_pct is the rms difference of the two step responses (each less its own
-baseline) from the step to the end of frame 6, over |Dt|.
+agreement_pct is 100 |Dm - Dt| / |Dt|. Dt is the mean over frames 7 and 8 (56.5 to
+72.5 us) of the difference of the two transistor runs' filter outputs (lp_p - lp_n),
+the run without the step interpolated onto the other's time points, so that the
+start-up from the operating point cancels. Dm is the model's filter output under the
+same clocks and step, over frames 7 and 8 less its mean over frames 3 and 4 (24.5 to
+40.5 us); the model starts settled. shape_pct is the rms difference of the two step
+responses (the transistors' difference of runs, the model less its baseline) from
+the step to the end of frame 8, over |Dt|. The reset switch time constant and the
+sensitivity sens_mv_per_ff still come from the run with the step alone, the latter
+over frames 7 and 8 less frames 3 and 4.
 
 cnoise_af is the capacitance noise floor of the model, referred to one sense
 capacitor: the root of the mean power density of the filter output from 1 to 10 kHz
@@ -50,12 +56,14 @@ CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 FRAME = 8e-6
 FIRST_FRAME = 0.5e-6
 STEP_FF = 0.4
-# The transistor run starts from an operating point and its filter output settles
-# over the first frames, so the baseline is frames 3 and 4.
 STEP_AT = 42.7e-6
 STOP = 72.5e-6
+# The transistor runs start from an operating point and settle over the first
+# frames; the model and sens_mv_per_ff take frames 3 and 4 as their baseline.
 BASE_FRAMES = (3, 4)
 READ_FRAMES = (7, 8)
+# largest difference of the two transistor runs before the step, as a share of Dt
+SAME_START = 1e-3
 SWITCH_WINDOW = 0.47e-6
 
 # carrier edges of the step transients: sources start their edges at 25 ns + k x 500 ns
@@ -280,21 +288,63 @@ def step_height(time, value):
     return frames_mean(time, value, READ_FRAMES) - frames_mean(time, value, BASE_FRAMES)
 
 
-def agreement(transistor, model):
-    """(Dt, Dm, agreement_pct) from two (time, filter output) records."""
-    heights = [step_height(*record) for record in (transistor, model)]
-    if abs(heights[0]) < 1e-12:
+def checked_record(time, value, name):
+    """A (time, value) record as arrays; empty, uneven, unordered or non-finite raises."""
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise BenchError(f"the {name} has {time.size} time points and {value.size} values")
+    if time.size < 2:
+        raise BenchError(f"the {name} is empty")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
+        raise BenchError(f"the {name} is not finite")
+    if numpy.any(numpy.diff(time) < 0):
+        raise BenchError(f"the {name}'s time runs backwards")
+    return time, value
+
+
+def run_difference(with_step, without_step):
+    """(time, with - without): the run without the step interpolated linearly onto the
+    time points of the run with it. Both must span the same time."""
+    time, value = checked_record(*with_step, "run with the step")
+    other_time, other_value = checked_record(*without_step, "run without the step")
+    slack = 1e-9
+    if abs(other_time[0] - time[0]) > slack or abs(other_time[-1] - time[-1]) > slack:
+        raise BenchError(f"the runs span {time[0]:.4g} to {time[-1]:.4g} s and "
+                         f"{other_time[0]:.4g} to {other_time[-1]:.4g} s")
+    return time, value - numpy.interp(time, other_time, other_value)
+
+
+def difference_height(time, value):
+    """Mean of a difference of runs over the read frames. Before the step the two runs
+    must agree; a difference there means that they did not start alike."""
+    height = frames_mean(time, value, READ_FRAMES)
+    if abs(height) < 1e-12:
         raise BenchError("the transistors show no step")
-    return heights[0], heights[1], 100 * abs(heights[1] - heights[0]) / abs(heights[0])
+    before = [abs(v) for t, v in zip(time, value) if t <= STEP_AT]
+    if not before:
+        raise BenchError("the runs hold no point before the step")
+    if max(before) > SAME_START * abs(height):
+        raise BenchError(f"the runs differ by {max(before):.4g} before the step, against a step of {height:.4g}")
+    return height
 
 
-def shape_difference(transistor, model, height):
+def agreement(difference, model):
+    """(Dt, Dm, agreement_pct) from the transistors' difference of runs and the model's
+    (time, filter output) record."""
+    height_t = difference_height(*difference)
+    height_m = step_height(*model)
+    return height_t, height_m, 100 * abs(height_m - height_t) / abs(height_t)
+
+
+def shape_difference(difference, model, height):
+    """rms of the model's step response less the transistors' from the step to the end
+    of the read frames, in % of |height|."""
     grid = numpy.arange(STEP_AT, FIRST_FRAME + FRAME * (READ_FRAMES[-1] + 1), 10e-9)
-    parts = []
-    for time, value in (transistor, model):
-        base = frames_mean(time, value, BASE_FRAMES)
-        parts.append(numpy.interp(grid, time, value) - base)
-    return 100 * float(numpy.sqrt(numpy.mean((parts[1] - parts[0]) ** 2))) / abs(height)
+    transistor = numpy.interp(grid, *difference)
+    time, value = model
+    own = numpy.interp(grid, time, value) - frames_mean(time, value, BASE_FRAMES)
+    return 100 * float(numpy.sqrt(numpy.mean((own - transistor) ** 2))) / abs(height)
 
 
 def switch_tau(time, node):
@@ -486,11 +536,13 @@ def filters(folder, tokens):
     return corners
 
 
-def channel(folder, tokens):
-    write_deck("channel.sp", os.path.join(folder, "channel.sp"),
-               dict(tokens, STEP_AT=f"{STEP_AT:.6g}", STEP_END=f"{STEP_AT + 100e-9:.6g}", STOP=f"{STOP:.6g}"))
-    ngspice(folder, "channel.sp")
-    table = columns(os.path.join(folder, "channel.txt"))
+def channel(folder, tokens, name, step_level):
+    """(time, filter output in mV, node) of one whole-channel run, deck and record named name."""
+    write_deck("channel.sp", os.path.join(folder, f"{name}.sp"),
+               dict(tokens, STEP_AT=f"{STEP_AT:.6g}", STEP_END=f"{STEP_AT + 100e-9:.6g}", STOP=f"{STOP:.6g}",
+                    STEP_LEVEL=step_level, RECORD=f"{name}.txt"))
+    ngspice(folder, f"{name}.sp")
+    table = columns(os.path.join(folder, f"{name}.txt"))
     time, lpd, node = need(table, "time", "lpd", "node")
     return time, [v * 1e3 for v in lpd], node
 
@@ -537,7 +589,11 @@ def main(argv):
         found["ctot_ff"] = CARRIER * 1e3 / found["knode_mv_per_ff"]
         found["ktc_uv"] = math.sqrt(2 * BOLTZMANN * (temp + 273.15) / (found["ctot_ff"] * 1e-15)) * 1e6
 
-        transistor_time, transistor_lp, node = channel(folder, tokens)
+        # One run after the other: CI runs eight benches at once on eight cores.
+        # plot_datasheet.py reads channel.txt, the run with the step.
+        transistor_time, transistor_lp, node = channel(folder, tokens, "channel", 1)
+        rest_time, rest_lp, _ = channel(folder, tokens, "channel_off", 0)
+        difference = run_difference((transistor_time, transistor_lp), (rest_time, rest_lp))
         found["reset_tau_ns"] = switch_tau(transistor_time, node) * 1e9
         transistor_step = step_height(transistor_time, transistor_lp)
         found["sens_mv_per_ff"] = transistor_step / STEP_FF
@@ -547,10 +603,9 @@ def main(argv):
         common = dict(code=32, search=1, hold_on=1, step_ff=STEP_FF)
         model = run_model(os.path.join(folder, "model"), image, "step",
                           step_at_ns=f"{STEP_AT * 1e9:.1f}", stop_ns=f"{STOP * 1e9 + 1000:.1f}", sample_ns=10, **common)
-        transistor = (transistor_time, transistor_lp)
-        height_t, height_m, agree = agreement(transistor, model)
+        height_t, height_m, agree = agreement(difference, model)
         found["model_sens_mv_per_ff"] = height_m / STEP_FF
-        found["shape_pct"] = shape_difference(transistor, model, height_t)
+        found["shape_pct"] = shape_difference(difference, model, height_t)
         for hold_on, name in ((1, "hold"), (0, "low")):
             record = run_model(os.path.join(folder, "model"), image, f"pedestal_{name}", code=32, search=1,
                                hold_on=hold_on, ped_mv=1.0, ped_at_ns=96900, stop_ns=161000, sample_ns=10)

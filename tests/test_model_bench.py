@@ -45,32 +45,114 @@ def record(height, base=-6.0):
     return list(time), list(value)
 
 
-def test_agreement_arithmetic():
-    transistor, model = record(44.0), record(45.32, base=-5.0)
+def read_mean(height, tau=3.4e-6):
+    """Mean over the read frames of height x (1 - exp(-(t - STEP_AT) / tau))."""
     start = bench.FIRST_FRAME + bench.READ_FRAMES[0] * bench.FRAME
     stop = bench.FIRST_FRAME + (bench.READ_FRAMES[-1] + 1) * bench.FRAME
-    tail = 3.4e-6 / (stop - start) * (math.exp(-(start - bench.STEP_AT) / 3.4e-6)
-                                      - math.exp(-(stop - bench.STEP_AT) / 3.4e-6))
-    height_t, height_m, pct = bench.agreement(transistor, model)
-    assert height_t == pytest.approx(44.0 * (1 - tail), rel=1e-4)
-    assert height_m == pytest.approx(45.32 * (1 - tail), rel=1e-4)
+    tail = tau / (stop - start) * (math.exp(-(start - bench.STEP_AT) / tau) - math.exp(-(stop - bench.STEP_AT) / tau))
+    return height * (1 - tail)
+
+
+def channel_runs(height, seed=3):
+    """(with the step, without it): one start-up that still drifts, on two time grids."""
+    generator = numpy.random.default_rng(seed)
+    grids = []
+    for _ in range(2):
+        steps = generator.uniform(2e-9, 10e-9, 16000)
+        time = numpy.concatenate(([0.0], numpy.cumsum(steps)))
+        time = time[time < bench.STOP]
+        grids.append(numpy.append(time, bench.STOP))
+
+    def start_up(time):
+        return -16.7 * numpy.exp(-time / 6e-6) + 3.0 * numpy.exp(-time / 25e-6) + 0.3 * numpy.sin(2e6 * math.pi * time)
+
+    since = numpy.clip(grids[0] - bench.STEP_AT, 0, None)
+    with_step = (grids[0], start_up(grids[0]) + height * (1 - numpy.exp(-since / 3.4e-6)))
+    return with_step, (grids[1], start_up(grids[1]))
+
+
+def test_run_difference_cancels_the_start_up():
+    with_step, without = channel_runs(36.9)
+    assert len(with_step[0]) != len(without[0])
+    difference = bench.run_difference(with_step, without)
+    assert bench.difference_height(*difference) == pytest.approx(read_mean(36.9), rel=1e-5)
+    # the run with the step alone, less its own baseline, keeps the drift
+    assert abs(bench.step_height(*with_step) / read_mean(36.9) - 1) > 0.01
+
+
+def test_run_difference_sign():
+    with_step, without = channel_runs(36.9)
+    swapped = bench.run_difference(without, with_step)
+    assert bench.difference_height(*swapped) == pytest.approx(-read_mean(36.9), rel=1e-5)
+    falling, rest = channel_runs(-36.9)
+    assert bench.difference_height(*bench.run_difference(falling, rest)) == pytest.approx(-read_mean(36.9), rel=1e-5)
+    model = record(36.9)
+    assert bench.agreement(swapped, model)[2] == pytest.approx(200.0, abs=0.1)
+
+
+def test_run_difference_bad_inputs():
+    with_step, without = channel_runs(36.9)
+    time, value = with_step
+    with pytest.raises(bench.BenchError, match="empty"):
+        bench.run_difference(([], []), without)
+    with pytest.raises(bench.BenchError, match="empty"):
+        bench.run_difference(with_step, ([], []))
+    with pytest.raises(bench.BenchError, match="time points"):
+        bench.run_difference((time, value[:-1]), without)
+    with pytest.raises(bench.BenchError, match="span"):
+        bench.run_difference(with_step, (without[0][:-100], without[1][:-100]))
+    with pytest.raises(bench.BenchError, match="backwards"):
+        bench.run_difference((time[::-1], value[::-1]), without)
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.run_difference((time, numpy.where(time > 50e-6, numpy.nan, value)), without)
+
+
+def test_difference_height_needs_one_start():
+    with_step, without = channel_runs(36.9)
+    shifted = (without[0], without[1] + 0.5)
+    with pytest.raises(bench.BenchError, match="before the step"):
+        bench.difference_height(*bench.run_difference(with_step, shifted))
+    flat = bench.run_difference(without, without)
+    with pytest.raises(bench.BenchError, match="no step"):
+        bench.difference_height(*flat)
+
+
+def test_agreement_arithmetic():
+    difference, model = record(44.0, base=0.0), record(45.32, base=-5.0)
+    height_t, height_m, pct = bench.agreement(difference, model)
+    assert height_t == pytest.approx(read_mean(44.0), rel=1e-4)
+    assert height_m == pytest.approx(read_mean(45.32), rel=1e-4)
     assert pct == pytest.approx(3.0, abs=0.01)
-    assert bench.agreement(model, transistor)[2] == pytest.approx(100 * 1.32 / 45.32, abs=0.01)
+    assert bench.agreement(record(45.32, base=0.0), record(44.0))[2] == pytest.approx(100 * 1.32 / 45.32, abs=0.01)
     low = record(42.68)
-    assert bench.agreement(transistor, low)[2] == pytest.approx(3.0, abs=0.01)
+    assert bench.agreement(difference, low)[2] == pytest.approx(3.0, abs=0.01)
 
 
 def test_agreement_sign_counts():
-    assert bench.agreement(record(44.0), record(-44.0))[2] == pytest.approx(200.0, abs=0.1)
+    assert bench.agreement(record(44.0, base=0.0), record(-44.0))[2] == pytest.approx(200.0, abs=0.1)
 
 
 def test_agreement_flat_or_short_record():
     with pytest.raises(bench.BenchError):
-        bench.agreement(record(0.0), record(44.0))
-    time, value = record(44.0)
+        bench.agreement(record(0.0, base=0.0), record(44.0))
+    time, value = record(44.0, base=0.0)
     cut = len(time) // 2
     with pytest.raises(DataError):
         bench.agreement((time[:cut], value[:cut]), record(44.0))
+    with pytest.raises(DataError):
+        bench.agreement((time, value), (time[:cut], value[:cut]))
+
+
+def test_shape_difference():
+    with_step, without = channel_runs(36.9)
+    difference = bench.run_difference(with_step, without)
+    height = bench.difference_height(*difference)
+    assert bench.shape_difference(difference, record(36.9), height) == pytest.approx(0.0, abs=0.02)
+    # a model that steps 3 % high differs by 3 % of its response's rms over the window
+    grid = numpy.arange(bench.STEP_AT, bench.STOP, 10e-9)
+    response = 1 - numpy.exp(-(grid - bench.STEP_AT) / 3.4e-6)
+    expected = 3 * 36.9 * float(numpy.sqrt(numpy.mean(response ** 2))) / height
+    assert bench.shape_difference(difference, record(36.9 * 1.03), height) == pytest.approx(expected, rel=0.01)
 
 
 def test_filter_corner_of_an_rc():

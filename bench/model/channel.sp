@@ -1,10 +1,12 @@
-* model channel: the whole channel at code 32 with bench clocks and a 0.4 fF step
+* model channel: the whole channel at code 32 with bench clocks, with or without a
+* 0.4 fF step
 * Timing as bench/pedestal.inc: frames start at 0.5 us + k x 8 us, rst_sense is
 * period 0 and hold periods 0 and 1 of each frame. The run starts from the operating
 * point rather than from a supply ramp, to keep it short; the reset first closes at
-* 0.5 us, and frames 3 and 4 are the baseline. The
-* step rises over 100 ns from 42.7 us, in the carrier's low phase of frame 5, so it
-* also leaves a node offset that frame 6's reset removes.
+* 0.5 us. The bench runs this deck twice, with the step (STEP_LEVEL 1) and without it
+* (0), and takes the step as the difference of the two filter outputs, so the
+* start-up cancels. The step rises over 100 ns from 42.7 us, in the carrier's low
+* phase of frame 5, so it also leaves a node offset that frame 6's reset removes.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cir/kadsense.spice
@@ -16,7 +18,7 @@ iib 0 ibias 10u
 rib ibias 0 10meg
 
 xclk clk car_p car_n vdd 0 clocks
-vstp stp 0 pwl(0 0 @STEP_AT@ 0 @STEP_END@ 1)
+vstp stp 0 pwl(0 0 @STEP_AT@ 0 @STEP_END@ @STEP_LEVEL@)
 xsense car_p car_n sp sn stp 0 sensor imbalance=0 step=0.4 leak=1p
 
 * reset in period 0, hold in periods 0 and 1
@@ -48,6 +50,6 @@ run
 rusage time
 let lpd = v(lp_p) - v(lp_n)
 let node = v(sp) - v(sn)
-wrdata @DIR@/channel.txt lpd node v(car_p) v(rst_sense)
+wrdata @DIR@/@RECORD@ lpd node v(car_p) v(rst_sense)
 .endc
 .end
