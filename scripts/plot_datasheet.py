@@ -6,9 +6,10 @@ SPEC_FOLDER is a run's spec/ folder, for example build/signoff/kadsense/spec aft
 `signoff run`. It reads ac/CORNER/ac_curve.txt and noise/CORNER/noise_curve.txt for
 each corner present (tt is required) and writes doc/gain_phase.png and
 doc/input_noise.png. From the model bench at tt it reads the transistors' filter
-output (model/tt/channel.txt) and the model's (model/tt/model/step.txt) for the
-0.4 fF step and writes doc/model_step.png, each less its mean over the baseline
-frames, as the bench's agreement_pct takes them.
+output with and without the 0.4 fF step (model/tt/channel.txt, channel_off.txt)
+and the model's (model/tt/model/step.txt) and writes doc/model_step.png: the
+transistors' step as the difference of the two runs, as the bench's agreement_pct
+takes it, and the model's less its mean over the baseline frames.
 """
 
 import os
@@ -35,21 +36,25 @@ def curves(spec, bench, name, wanted):
 
 
 def step_records(spec):
-    """((time s, mV) transistors, (time s, mV) model), each less its baseline mean."""
-    from model_bench import frames_mean, BASE_FRAMES, STEP_AT
+    """((time s, mV) transistors, (time s, mV) model): the difference of the two channel
+    runs, and the model less its baseline mean."""
+    from model_bench import BenchError, frames_mean, run_difference, BASE_FRAMES, STEP_AT
 
-    channel = os.path.join(spec, "model", "tt", "channel.txt")
-    model = os.path.join(spec, "model", "tt", "model", "step.txt")
-    for path in (channel, model):
+    folder = os.path.join(spec, "model", "tt")
+    paths = [os.path.join(folder, name) for name in ("channel.txt", "channel_off.txt")]
+    model = os.path.join(folder, "model", "step.txt")
+    for path in paths + [model]:
         if not os.path.exists(path):
             raise DataError(f"{path} is missing")
-    time_t, lpd = need(columns(channel), "time", "lpd", path=channel)
+    runs = [need(columns(path), "time", "lpd", path=path) for path in paths]
+    try:
+        time_t, difference = run_difference(*runs)
+    except BenchError as error:
+        raise DataError(str(error)) from None
     time_m, vfilt = need(columns(model), "time", "vfilt", path=model)
-    records = []
-    for time, value in ((time_t, [v * 1e3 for v in lpd]), ([t * 1e-9 for t in time_m], vfilt)):
-        base = frames_mean(time, value, BASE_FRAMES)
-        records.append((time, [v - base for v in value]))
-    return records, STEP_AT
+    time_m = [t * 1e-9 for t in time_m]
+    base = frames_mean(time_m, vfilt, BASE_FRAMES)
+    return ((list(time_t), [v * 1e3 for v in difference]), (time_m, [v - base for v in vfilt])), STEP_AT
 
 
 def db(values):
