@@ -376,3 +376,21 @@ offset at the DDA output and the agreement read 32 %. The step now lands in
 frame 5 and the baseline is frames 3 and 4 (0.95 and 0.60 mV), read against
 frames 7 and 8; ``signoff sim signoff/kadsense.toml model --corner tt`` then
 read 0.26 %.
+
+Core layout for the matched pair
+--------------------------------
+Four traps met while redrawing the core (scripts/draw_core.py):
+
+- KLayout's batch mode (``klayout -zz -r``) exits with code 0 when the script
+  raises SystemExit, so a drawing that stopped on a netlist mismatch would have
+  passed ``make core-gds`` and left the old GDS in place. The script raises
+  RuntimeError, which exits 1, and deletes the old GDS before it starts.
+- A device drawn mirrored ends at its own diffusion, so an unmirrored device
+  placed right after it touched it (Cnt.b and M1.b). Each mirrored row now ends
+  1 um before the next device.
+- The 5-finger bleed pair at L = 4 um is 62 um long, and with well ties only at
+  its ends its middle lay more than 20 um from one (LU.a). Each rail now sits
+  over a substrate or well tie strip along its whole length.
+- Guard-ring sides with Metal1 inset at both ends left a 0.2 um gap in the
+  Metal1 at each corner, where a via of the vss strap landed (V1.c1). The
+  vertical sides' Metal1 now runs through the corners.
