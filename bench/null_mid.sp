@@ -1,5 +1,5 @@
 * null_mid: the search just below bit 4's midpoint at the slow corner
-.param imbalance=1.839
+.param imbalance=1.326
 .include cir/kadsense.spice
 .include cir/core.spice
 .include bench/sensor.inc

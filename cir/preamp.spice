@@ -18,9 +18,9 @@ xl2 vdd vdd pre_p vss sg13_lv_nmos w=2.5u l=2u ng=2 $ matched to xl1
 * the same Vds and the load current stays a fixed share over supply.
 xbn casc nbias vss vss sg13_lv_nmos w=4u l=2u ng=2 $ two nbias units, 20 uA
 xbc bleed vrst casc vss sg13_lv_nmos w=10u l=0.4u ng=2 $ input fingers at the pair's density
-xbd bleed bleed vdd vdd sg13_lv_pmos w=20u l=4u ng=4 $ 5 uA a finger
-xb1 pre_n bleed vdd vdd sg13_lv_pmos w=25u l=4u ng=5 $ 25 uA; long L for 1/f and low gm
-xb2 pre_p bleed vdd vdd sg13_lv_pmos w=25u l=4u ng=5 $ matched to xb1
+xbd bleed bleed vdd vdd sg13_lv_pmos w=20u l=4u ng=8 $ 2.5 uA a finger
+xb1 pre_n bleed vdd vdd sg13_lv_pmos w=25u l=4u ng=10 $ 25 uA; long L for 1/f and low gm; even fingers for ABBA
+xb2 pre_p bleed vdd vdd sg13_lv_pmos w=25u l=4u ng=10 $ matched to xb1
 
 * tail
 xt tail nbias vss vss sg13_lv_nmos w=24u l=2u ng=12 $ 12 nbias units, 114 uA
