@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work started, a second set of cases was read
 from the plan later, and the plan's changes after the first landing were reviewed
-again (rows 18 to 21). This table keeps every finding, what was done about it and
+again (rows 18 to 21), as was the matched input pair (rows 22 to 26). This table keeps every finding, what was done about it and
 which test or run in this project covers it. Severity is the reviewers' own.
 
 .. list-table::
@@ -183,10 +183,55 @@ which test or run in this project covers it. Severity is the reviewers' own.
      - A minimum reset switch is slow under mismatch at ss_cold and needs
        about 10 frames to bring a node from the supply ramp's 0.3 V.
      - moderate
-     - The switch is 0.2 um by 0.13 um, the smallest width that settles the
-       node at ss_cold (the kit's minimum 0.15 um left pedestal_sum_low at
-       4.169 against 4.2; doc/failures.rst), with its nwell at vrst, and rst_sense stays high through the wait frames so that the
+     - The switch is the kit's minimum, 0.15 um by 0.13 um, with its nwell at
+       vrst. The first cuts needed 0.2 um at ss_cold (doc/failures.rst); the
+       matched pair raises vrst and with it the switch's Vsg. rst_sense stays
+       high through the wait frames so that the
        carrier-gated switch closes in every low half-period until the first
        trial.
      - rows residual_pos and residual_neg; Icarus bench rst_sense checks;
        make mismatch-null at tt and ss_cold (doc/mismatch_null.rst)
+   * - 22
+     - The DAC's fixed voltage at port 3 cancels a number of fF proportional
+       to the node capacitance, so with the matched pair the span falls from
+       3.66 to about 1.8 fF, below the 2.6 fF rows.
+     - serious
+     - The trim pair is widened to 40 um with 30 uA tails and a 2.5 kOhm
+       degeneration, about half the main pair's gm against a fifth before;
+       the DAC is unchanged.
+     - rows trim_span_pos and trim_span_neg at every corner; null benches
+   * - 23
+     - A 50 MHz preamp pole delays the sensor path by 3.2 ns against the DAC
+       path, which separates the code from the imbalance by 0.025 fF at 2 fF.
+     - moderate
+     - The preamp's loads keep its pole near 150 MHz with the wider DDA
+       pairs on its output; the delay moves the code that the search finds,
+       not the output that it leaves.
+     - rows residual_pos and residual_neg; the model bench's measured delays
+       in the logic bench
+   * - 24
+     - Twice the signal per fF drives the DDA output past its swing with
+       2 fF untrimmed, and the dc path must absorb about 42 mV against its
+       +-60 mV range.
+     - moderate
+     - The output clips only in the wait frames and the first trials, where
+       the search needs only the sign. The pair stays at L 0.4 um and 30 um,
+       wider than the 20 um that the range needs.
+     - null benches at +-2 fF and every corner; make mismatch-null
+   * - 25
+     - The pair's 1/f noise, not its thermal noise, sets its share at 1 MHz,
+       and loads at short L add as much again.
+     - moderate
+     - Loads at L 2 um and bleed at L 4 um; the datasheet tabulates the .noise
+       contributions by device group.
+     - row noise at every corner; make crossings runs the noise bench;
+       make noise-groups
+   * - 26
+     - With the bleed carrying a large share of the pair current, a 5 % tail
+       error between 1.08 and 1.32 V moves the preamp gain by about 0.7 dB.
+     - moderate
+     - Tail and bleed come from the same nbias units, and a cascode at the
+       pair's density on vrst holds the bleed reference's drain at the
+       tail's level, so both see the same Vds at every supply.
+     - row gain at every corner; make crossings records the gain at 1.08 V
+       and 1.32 V
