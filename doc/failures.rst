@@ -259,6 +259,9 @@ model's (37.47 against 36.16 mV), against 0.2 % before, and the cause of either
 was not found. The design went back to the halved pairs with T of about 5.5,
 and the row stands in signoff/pending.
 
+With the matched pair the DDA was resized again (see Gain loop T with the wider
+pairs below), and T is now a project row.
+
 Input pair against the node capacitance
 ---------------------------------------
 make sweep shows the capacitance-referred noise of the loaded preamp falling
@@ -280,9 +283,12 @@ ff_hot with the ac bench:
    operating point converged everywhere, but the gain spread to 39.79, 38.95
    and 37.08 dB, because the pair's gds then moves with the corner.
 
-The 120 um pair stays, and the item is listed in signoff/pending. A matched
-pair needs more headroom at 1.08 V than this preamp and its PMOS DDA pairs
-leave, for example a lower preamp output with NMOS DDA pairs.
+The 120 um pair stayed at the time. The matched pair was then built with the
+headroom coming from elsewhere: a PMOS bleed that carries 25 of the pair's
+57 uA a side past narrower, longer loads (2.5u/2u, Vgs 0.69 V at tt), and DDA
+pairs three times wider in 5 um fingers, whose Vsg fell to 0.45 V. The bleed's
+reference sits at the tail's Vds, so the gain holds over supply. The notes
+below give the steps that failed on the way.
 
 Reset settling at ss_cold
 -------------------------
@@ -313,6 +319,11 @@ fall in proportion to the width, and its cause has not been found.
 The mismatch record (doc/mismatch_null.rst, ``make mismatch-null``) was run
 again with the 0.2 um switch: every residual of the 32 samples lies within
 -0.049 to +0.053 fF.
+
+With the matched pair vrst rose to about 0.63 V at ss_cold, and the kit's
+minimum switch settles the node: pedestal_low at ss_cold read 6.201 mV/mV with
+0.15 um and 6.201 with 0.2 um (``signoff sim signoff/kadsense.toml pedestal_low
+--corner ss_cold --schematic``), so the switch is back at 0.15 um.
 
 Model DAC lag against the logic bench
 -------------------------------------
@@ -377,6 +388,12 @@ frame 5 and the baseline is frames 3 and 4 (0.95 and 0.60 mV), read against
 frames 7 and 8; ``signoff sim signoff/kadsense.toml model --corner tt`` then
 read 0.26 %.
 
+That baseline still moved by about 1 % of the step a frame. The bench now runs
+the channel twice from the same operating point, with the step and without it,
+and takes the transistors' step as the difference of the two runs, in which the
+start-up cancels. On the 120 um pair the agreement then read 1.33 %: the old
+baseline had hidden a model step 1.3 % smaller than the transistors'.
+
 Core layout for the matched pair
 --------------------------------
 Four traps met while redrawing the core (scripts/draw_core.py):
@@ -394,3 +411,67 @@ Four traps met while redrawing the core (scripts/draw_core.py):
 - Guard-ring sides with Metal1 inset at both ends left a 0.2 um gap in the
   Metal1 at each corner, where a via of the vss strap landed (V1.c1). The
   vertical sides' Metal1 now runs through the corners.
+
+Matched pair: DDA tails in triode
+---------------------------------
+The first matched cut kept the 114 uA tail and took 36 uA a side into the bleed,
+with 4.5u/2u loads. The loads then ran at 19 uA with a Vgs of 0.52 V, the
+preamp output rose to 0.68 V, and the DDA's PMOS tails were left 56 mV of Vds:
+the main pair carried 13 uA instead of 30 and the gain read 36.8 dB at tt on
+the schematic. The loads are now 2.5u/2u at 33 uA (Vgs 0.69 V) with 25 uA of
+bleed, which leaves the tails 0.24 V at tt. The vrst replica had also kept the
+old load finger, so the pair's Vds read 0.13 V; its load finger now matches the
+preamp's (1.25u/2u near 17 uA) and the Vds reads 0.19 V.
+
+Gain loop T with the wider pairs
+--------------------------------
+The gain loop's T at 1 MHz is set mostly by the DDA's gain-bandwidth, because
+its dc gain of about 400 puts the dominant pole near 0.5 MHz. Runs of the stab
+bench at tt on the schematic (``signoff sim signoff/kadsense.toml stab --corner
+tt --schematic``) on the way:
+
+============================================================ ======= ==========
+Change                                                       T 1 MHz pm_gain
+============================================================ ======= ==========
+main and feedback pairs 12u to 40u (5 um fingers)            9.49    67.1
+tails 60 to 80 uA, trim 40 uA, loads 36u                     8.57    65.4
+tails back to 60 uA, trim 30 uA, Miller 100 fF               9.04    61.5
+Miller 70 fF                                                 9.66    53.5
+pairs 60u, Miller 70 fF                                      11.17   45.7
+pairs 60u, Miller 135 fF                                     9.67    60.7
+o1 loads 20u, Miller 100 fF, nulling resistor 3.1 kOhm       11.35   54.8
+o1 loads 16u, Miller 135 fF                                  10.80   62.9
+============================================================ ======= ==========
+
+The 80 uA tails lost T because the o1 loads' conductance grew with their
+current faster than the pairs' gm. A smaller Miller capacitor raised T but the
+closed loop then peaked near 20 MHz, and the ac bench's high-pass corner, read
+against the peak, moved from 11 to 25 kHz. Narrower o1 loads raise the second
+stage's current (the drivers mirror them) and with it the second pole, which
+kept the Miller capacitor at 135 fF. The built design reads T of 10.74, 10.37
+and 10.50 with the core extracted (tt, ss_cold, ff_hot).
+
+DAC span over the corners
+-------------------------
+The span scales with the node capacitance over the preamp's gain and the main
+pair's gm. With the pair and the DDA's pairs now in weak inversion, both gains
+rise at the cold, slow corner, and the span falls there: the trim bench read
+the ends of the span about 1.2 apart, against 1.02 with the first cuts. Three
+trim-pair attempts on the schematic (``signoff sim signoff/kadsense.toml trim
+--corner C --schematic``):
+
+===================================================== ======= ======= ======= =====
+Trim pair                                             ss_cold tt      ff_hot  ratio
+===================================================== ======= ======= ======= =====
+40u, 30 uA tails, 2.5 kOhm degeneration (built)       2.532   2.717   3.060   1.21
+40u, 30 uA tails, 1.25 kOhm                           3.119   3.327   3.698   1.19
+40u, 20 uA tails, 2.5 kOhm                            2.155   2.300   2.563   1.19
+===================================================== ======= ======= ======= =====
+
+Less degeneration makes the trim pair track the main pair better but barely
+moves the ratio, because the preamp's gain, a weak-inversion pair over
+strong-inversion loads, carries most of the spread. The built trim pair reads
+2.69, 2.88 and 3.23 fF with the core extracted, so trim_span_pos and
+trim_span_neg hold with 0.09 fF to spare at ss_cold, and ff_hot's span stays
+above the plan's 3.1 fF. It is listed in signoff/pending as span_window.
+
