@@ -9,7 +9,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 VVP := build/rtl/kadsense_ctrl_cosim.vvp
 RTL := rtl/kadsense_ctrl_cosim.sv rtl/kadsense_ctrl.sv
 
-.PHONY: all rtl venv test pytest signoff null plot pending clean sweep crossings mismatch-null core-gds core-png transfer spectrum
+.PHONY: all rtl venv test pytest signoff null plot pending clean sweep crossings noise-groups mismatch-null core-gds core-png transfer spectrum
 
 all: rtl core-gds
 
@@ -51,18 +51,29 @@ null: rtl venv core-gds
 	$(VPY) scripts/plot_search.py build/null/spec/null_pos/tt doc/null_pos_tt.png
 	@echo "null: the figures above are residual_ff and code; the search's plot is doc/null_pos_tt.png"
 
-# Records outside CI; each writes its table into doc/
+# Records outside CI; each writes its table into doc/. JOBS is the number of
+# simulations at once (two by default, on a machine shared with others).
+JOBS ?= 2
+
 sweep: rtl venv
-	@echo "sweep: bench sweep at tt on the schematic, the input pair's width against the"
-	@echo "  capacitance-referred noise, one run a width (about a minute on 8 cores)"
-	$(VPY) scripts/sweep.py
+	@echo "sweep: bench sweep on the schematic at tt, ss_cold and ff_hot, the input pair's width"
+	@echo "  from 10 to 60 um in 5 um steps, 80 and 120 um and the design's, against the noise and"
+	@echo "  the capacitance-referred noise (39 runs, about 3 minutes at JOBS=2)"
+	$(VPY) scripts/sweep.py -j $(JOBS)
 	@echo "sweep: table in doc/input_sweep.rst, plot in doc/input_sweep.png"
 
-crossings: rtl venv
-	@echo "crossings: each block's shortest bench at ss 1.08 V 85 C, ff 1.08 V 85 C,"
-	@echo "  ff 1.32 V -20 C and tt with the passives at wcs and bcs (about 5 minutes on 8 cores)"
-	$(VPY) scripts/crossings.py
-	@echo "crossings: the rows and verdicts of each crossing are in doc/crossings.rst"
+crossings: rtl venv core-gds
+	@echo "crossings: each block's shortest bench and the noise bench, core extracted, at ss 1.08 V"
+	@echo "  85 C, ff 1.08 V 85 C, ff 1.32 V -20 C and tt with the passives at wcs and bcs, then"
+	@echo "  bench ac's gain at tt at 1.08, 1.2 and 1.32 V (about 5 minutes at JOBS=2)"
+	$(VPY) scripts/crossings.py -j $(JOBS)
+	@echo "crossings: the rows and verdicts of each crossing and the gain table are in doc/crossings.rst"
+
+noise-groups: rtl venv
+	@echo "noise-groups: bench noise_groups at tt on the schematic core, the channel's .noise by"
+	@echo "  device group at 1 kHz, 10 kHz, 100 kHz and 1 MHz (one run, about 10 seconds)"
+	$(VPY) scripts/noise_groups.py
+	@echo "noise-groups: table in doc/noise_groups.rst"
 
 mismatch-null: rtl venv
 	@echo "mismatch-null: null_pos and null_neg, 8 mismatch samples at tt and ss_cold"
