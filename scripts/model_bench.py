@@ -30,6 +30,7 @@ bridge pattern (a quarter of the imbalance). cnoise_bridge_af is the same floor 
 an imbalance.
 """
 
+import concurrent.futures
 import math
 import os
 import re
@@ -459,7 +460,6 @@ SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simu
 
 def ngspice(folder, deck):
     log = os.path.join(folder, deck.replace(".sp", ".log"))
-    spice_init(folder)
     text = run(["ngspice", "-b", deck], log, folder)
     for line in text.splitlines():
         if SPICE_ERROR.search(line):
@@ -582,17 +582,22 @@ def main(argv):
         cells = os.path.join(folder, "model_cells.spice")
         clean_netlist(netlist, cells)
         tokens = {"HEADER": header, "NETLIST": cells, "ROOT": ROOT, "DIR": folder}
+        spice_init(folder)
 
-        found = blocks(folder, tokens, vdd)
-        corners = filters(folder, tokens)
+        # The two channel runs go alongside the block decks, one ngspice thread each,
+        # because the planted model fault reruns this bench alone in CI's fault stage.
+        # plot_datasheet.py reads channel.txt, the run with the step.
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            with_step = pool.submit(channel, folder, tokens, "channel", 1)
+            without_step = pool.submit(channel, folder, tokens, "channel_off", 0)
+            found = blocks(folder, tokens, vdd)
+            corners = filters(folder, tokens)
+            transistor_time, transistor_lp, node = with_step.result()
+            rest_time, rest_lp, _ = without_step.result()
         found["filter_khz"] = sum(corners) / len(corners)
         found["ctot_ff"] = CARRIER * 1e3 / found["knode_mv_per_ff"]
         found["ktc_uv"] = math.sqrt(2 * BOLTZMANN * (temp + 273.15) / (found["ctot_ff"] * 1e-15)) * 1e6
 
-        # One run after the other: CI runs eight benches at once on eight cores.
-        # plot_datasheet.py reads channel.txt, the run with the step.
-        transistor_time, transistor_lp, node = channel(folder, tokens, "channel", 1)
-        rest_time, rest_lp, _ = channel(folder, tokens, "channel_off", 0)
         difference = run_difference((transistor_time, transistor_lp), (rest_time, rest_lp))
         found["reset_tau_ns"] = switch_tau(transistor_time, node) * 1e9
         transistor_step = step_height(transistor_time, transistor_lp)
