@@ -45,6 +45,10 @@ x1 vdd 0 ibias sp sn car_p rst_sense hold cmp_clk search
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp out_p out_n lp_p lp_n vrst kadsense
 
 .save v(lp_p) v(lp_n) v(sp) v(sn) v(rst_sense) v(ped)
+* 3e-4 against [spice]'s 1e-4, as in the null decks: pedestal_low at ss_cold read
+* 6.211 against 6.204 mV/mV and pedestal_hold at tt 0.016 against 0.012, for a
+* fifth less CPU (doc/failures.rst, whole-channel CPU time)
+.options reltol=3e-4
 .tran 10n 161u
 .control
 set wr_singlescale

@@ -40,6 +40,7 @@ module kadsense_model #(
 
     real rounding_ff;                       // shift of every level while search is high
     real cmp_offset_ff;                     // cmp rises once dc_ff exceeds the level by this much
+    real dac_share;                         // imbalance cancelled per fF of level, with the DAC's lag
 
     // A testbench may set this to put one sample on the node at the next reset release,
     // as the pedestal bench does on transistors.
@@ -90,6 +91,13 @@ module kadsense_model #(
         if (delay_steps > DEPTH - 1) delay_steps = DEPTH - 1;
     endfunction
 
+    // share of a carrier-rate square wave behind delay_ns that the demodulator keeps
+    function automatic real demodulated(input real delay_ns);
+        real lag_ns;
+        lag_ns = delay_ns - demod_steps * DT_NS;
+        demodulated = 1.0 - 4.0 * ((lag_ns < 0.0) ? -lag_ns : lag_ns) / 1000.0;
+    endfunction
+
     function automatic int back(input int steps);
         back = (head - steps + DEPTH) % DEPTH;
     endfunction
@@ -106,10 +114,14 @@ module kadsense_model #(
         a_dac_noise = smoothing(1.0e6 / (2.0 * PI * DAC_NOISE_KHZ));
         amp_steps   = delay_steps(AMP_DELAY_NS);
         demod_steps = delay_steps(DEMOD_DELAY_NS);
-        // Delays round to whole steps. A DAC lag of one step would cancel about
-        // 2 DT / 1000 ns less than level_ff, which the logic bench's decision
-        // points do not include; the lag at tt (0.39 ns) rounds to none.
         dac_steps   = delay_steps(DAC_DELAY_NS);
+
+        // A settled edge behind a delay d, or a pole of tau, leaves the demodulated
+        // carrier 1 - 4 d / 1000 ns of its level, so the sensor path keeps
+        // 1 - 4 (amp + poles - demod) / 1000 and the DAC, dac_steps later, less.
+        // Delays round to whole steps.
+        dac_share = demodulated(amp_steps * DT_NS + TAU_FAST_NS + TAU_SLOW_NS + dac_steps * DT_NS)
+                    / demodulated(amp_steps * DT_NS + TAU_FAST_NS + TAU_SLOW_NS);
 
         // white sources of one-sided density d are d / sqrt(2 dt) a step
         sigma_amp_mv = VN_NV * 1.0e-6 / $sqrt(2.0 * DT_NS * 1.0e-9);

@@ -2,36 +2,36 @@
 // Read from `python3 scripts/model_params.py build/model/spec/model/tt/command.log`, a model bench run at tt (build/model/spec/model/tt/command.log).
 
 // sense node
-localparam real K_NODE_MV_PER_FF = 1.86364;     // differential node step per fF, 1.2 V carrier
-localparam real RESET_TAU_NS     = 55.1045;     // reset switch settling
-localparam real KTC_UV           = 113.453;     // kT/C sample, differential rms
+localparam real K_NODE_MV_PER_FF = 4.15818;     // differential node step per fF, 1.2 V carrier
+localparam real RESET_TAU_NS     = 58.9964;     // reset switch settling
+localparam real KTC_UV           = 169.468;     // kT/C sample, differential rms
 
 // amplifier, node to DDA output
-localparam real GAIN             = 101.237;     // closed-loop midband gain, signed
-localparam real AMP_DELAY_NS     = 1.00438;     // step response: delay
-localparam real TAU_FAST_NS      = 9.18066;     // step response: fast pole
-localparam real TAU_SLOW_NS      = 9.18066;     // step response: slow pole
-localparam real HP_KHZ           = 10.3643;     // dc path's high-pass corner
-localparam real VN_NV            = 10.3117;     // input-referred .noise density at 1 MHz
+localparam real GAIN             = 97.861;      // closed-loop midband gain, signed
+localparam real AMP_DELAY_NS     = 2.70365;     // step response: delay
+localparam real TAU_FAST_NS      = 4.25527;     // step response: fast pole
+localparam real TAU_SLOW_NS      = 4.25527;     // step response: slow pole
+localparam real HP_KHZ           = 11.2319;     // dc path's high-pass corner
+localparam real VN_NV            = 10.4604;     // input-referred .noise density at 1 MHz
 
 // demodulator and filter
-localparam real DEMOD_DELAY_NS   = 3.24243;     // carrier edge to the quad's switching
+localparam real DEMOD_DELAY_NS   = 3.24651;     // carrier edge to the quad's switching
 localparam real FILTER_KHZ       = 47.256;      // RC corner, mean of the two chop states
 
 // trim DAC, offset binary from code 0 at -FS
-localparam real DAC_DELAY_NS     = 0.39286;     // DAC path's lag behind the sensor's
-localparam real LEVEL0_FF        = -3.65266;    // level of code 0
-localparam real BIT0_FF          = 0.116067;
-localparam real BIT1_FF          = 0.232123;
-localparam real BIT2_FF          = 0.464195;
-localparam real BIT3_FF          = 0.928215;
-localparam real BIT4_FF          = 1.85575;
-localparam real BIT5_FF          = 3.70899;
-localparam real ROUNDING_FF_SET  = -0.0580228;  // shift of every level while search is high
-localparam real DAC_NOISE_AF     = 0.00166358;  // low-frequency level noise, aF/rtHz
+localparam real DAC_DELAY_NS     = 4.76794;     // DAC path's lag behind the sensor's
+localparam real LEVEL0_FF        = -2.88003;    // level of code 0
+localparam real BIT0_FF          = 0.0915313;
+localparam real BIT1_FF          = 0.183051;
+localparam real BIT2_FF          = 0.366052;
+localparam real BIT3_FF          = 0.731935;
+localparam real BIT4_FF          = 1.46325;
+localparam real BIT5_FF          = 2.92423;
+localparam real ROUNDING_FF_SET  = -0.0457534;  // shift of every level while search is high
+localparam real DAC_NOISE_AF     = 0.00131032;  // low-frequency level noise, aF/rtHz
 
 // comparator
-localparam real SENS_MV_PER_FF   = 88.0826;     // filter output per fF on transistors, hold pulsing
+localparam real SENS_MV_PER_FF   = 195.202;     // filter output per fF on transistors, hold pulsing
 
 // not extracted
 localparam real DAC_NOISE_KHZ    = 100;         // band of the DAC's level noise

@@ -5,8 +5,9 @@
 // One case: the logic, the model and a checker.
 //
 // We place each case from the model's own arithmetic. While search is high the
-// comparator rises once the imbalance exceeds level_ff(code) + rounding_ff +
-// cmp_offset_ff, the decision point of that code, and the expected final code is the
+// comparator rises once the imbalance exceeds (level_ff(code) + rounding_ff) x dac_share
+// + cmp_offset_ff, the decision point of that code (dac_share takes the DAC path's
+// lag behind the sensor's), and the expected final code is the
 // successive approximation over those points. The case list is the span's ends and
 // both sides of every decision point, 0.05 LSB away. The model's settling leaves about
 // 0.002 fF (0.015 LSB) of the largest trial step at the strobe, so a case that misses
@@ -61,11 +62,11 @@ module kadsense_model_case #(
 
     // decision points and the search on the model's arithmetic
     function automatic real decision_ff(int code);
-        return model.level_ff(code) + model.rounding_ff + model.cmp_offset_ff;
+        return (model.level_ff(code) + model.rounding_ff) * model.dac_share + model.cmp_offset_ff;
     endfunction
 
     function automatic real lsb_ff();
-        return model.level_ff(1) - model.level_ff(0);
+        return (model.level_ff(1) - model.level_ff(0)) * model.dac_share;
     endfunction
 
     logic [5:0] exp_trial [0:5];   // code under each trial
