@@ -9,9 +9,10 @@
 
 .save v(lp_p) v(lp_n) v(search) v(rst_sense) v(stp) v(vdd) v(cmp)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-* 3e-4 against [spice]'s 1e-4 moves the residual by 0.0006 fF or less and halves
-* the run (doc/failures.rst, whole-channel CPU time)
-.options reltol=3e-4
+* 1e-3 against [spice]'s 1e-4 kept every code and moved the residual by 0.0011 fF
+* or less against 3e-4, for a third less CPU (doc/failures.rst, whole-channel CPU
+* time with the matched pair)
+.options reltol=1e-3
 .tran 10n 241u
 .control
 set wr_singlescale

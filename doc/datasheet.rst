@@ -27,9 +27,9 @@ Block diagram
 ========== ==============================================================================
 Block      Function
 ========== ==============================================================================
-reset_sw   one PMOS a node (0.2 um by 0.13 um, nwell at vrst), closed in the carrier's low phase while rst_sense is high
-preamp     NMOS pair of 120 um by 0.4 um near weak inversion, diode loads, gain 4.4
-dda_in     main, feedback and trim PMOS pairs of the three-input DDA
+reset_sw   one PMOS a node (the kit's minimum, 0.15 um by 0.13 um, nwell at vrst), closed in the carrier's low phase while rst_sense is high
+preamp     NMOS pair of 30 um by 0.4 um matched to the node, diode loads, PMOS bleed, gain 4.3
+dda_in     main and feedback PMOS pairs of 60 um and a degenerated 40 um trim pair, the DDA's three inputs
 dda_out    class-A second stage, Miller compensation, output CMFB to vcmo
 dda_fb     rppd divider (beta 1/25) and the dc path: integrator on 23 pF and injector, the 10 kHz high-pass
 trim_dac   6-bit binary current steering with a half-LSB rounding source, commutated by the carrier
@@ -39,10 +39,57 @@ bias       mirrors for the amplifiers, replicas for vrst and vcmi, a divider for
 ========== ==============================================================================
 
 The preamp and dda_in form the core, drawn from the kit's SG13_dev PCells by
-scripts/draw_core.py with common-centroid input, main and feedback pairs; every
-bench of the channel simulates its extraction (capacitance only).
+scripts/draw_core.py; every bench of the channel simulates its extraction
+(capacitance only).
 
 .. image:: core_layout.png
+
+Input pair
+----------
+
+Each sense node drives the gate of one input device directly, so the pair's
+input capacitance adds to the 145 fF of sensor, interconnect and switch on the
+node and divides the signal. The capacitance matching equation of Wu, Fedder and
+Carley ("A Low-Noise Low-Offset Capacitive Sensing Amplifier for a 50-ug/rtHz
+Monolithic CMOS MEMS Accelerometer", Section II) puts the optimum gate
+capacitance between a third of and the whole of that capacitance, depending on
+whether thermal or 1/f noise dominates. The 30 um pair has 68 fF of gate
+capacitance (Cgs plus Cgd at the operating point, tt) and, with the Miller term
+of its drain swinging 4 times the gate, 132 fF of input capacitance, so the node
+holds 272 fF on the schematic. make sweep (doc/input_sweep.rst, schematic) puts
+the least capacitance-referred noise within the 16 nV/rtHz limit at 20 um; the
+curve is flat from 15 to 30 um, and the 30 um pair's capacitance noise is 2.0 %
+above the least. The wider pair is kept for its offset and 1/f noise, and
+because the dc path's range needs 20 um or more.
+
+The preamp's gain is a ratio of the pair's gm to the loads' gm. The denser pair
+has less gm per current than a wide one, so a PMOS bleed carries 25 of each
+side's 57 uA past the loads, and the loads (2.5 um by 2 um) stay narrow enough
+that their Vgs leaves headroom for the DDA's PMOS pairs above. Tail and bleed
+come from the same nbias units, and a cascode at the pair's density on vrst
+holds the bleed reference's drain at the tail's level, so both follow the
+supply alike.
+
+Layout
+------
+
+Two rows of devices face one channel of Metal3 tracks: the NMOS devices below on
+the vss rail, the PMOS devices and the preamp's loads above on the vdd rail.
+Every pair (input, loads, bleed, main, feedback, trim and the o1 loads) is drawn
+ABBA between dummies. sp and sn run on the two lowest tracks straight over the
+input pair and change tracks at its centre, so both see the same neighbours; the
+other differential tracks lie between vss shields over equal spans. One guard
+ring with two rows of contacts is strapped to the vss rail at five points.
+
+The rails are Metal1 and Metal2 in parallel, 4 um wide (14.6 mOhm per um at the
+kit's highest sheet resistances, 135 and 103 mOhm/sq), with their pins at the
+left end where the supply enters, and every source is strapped to its rail.
+Signoff's extraction holds no resistance, so the drop is worked by hand. vdd
+carries 316 uA (loads 66, bleed pair 50, bleed reference 20, DDA tails 180) and
+vss 314 uA (preamp tail 114, bleed reference 20, o1 loads 180). Even with all of
+a rail's current drawn at its far end, 320 um from the pin (4.7 Ohm), the drop
+is 1.5 mV, and the longest strap (8.4 um to a preamp load finger, 16.5 uA) adds
+0.12 mV: under 2 mV to every device.
 
 Pins
 ----

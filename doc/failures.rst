@@ -475,3 +475,52 @@ strong-inversion loads, carries most of the spread. The built trim pair reads
 trim_span_neg hold with 0.09 fF to spare at ss_cold, and ff_hot's span stays
 above the plan's 3.1 fF. It is listed in signoff/pending as span_window.
 
+DAC path lag behind the sensor path
+-----------------------------------
+With the trim pair five times wider for the span, the model bench read the DAC
+path 4.77 ns behind the sensor path at tt (dac_delay_ns), against 0.39 ns with
+the first cut: the DAC's rppd loads now drive about 150 fF more gate, and its
+Miller share from o1. The model rounds the lag to 5 steps of 1 ns, so its DAC
+cancels 2 % less than level_ff, and the logic bench, which placed its cases
+0.05 LSB either side of level_ff, listed 60 misses from code 35 and from code 29
+outward (``signoff sim signoff/kadsense.toml logic``). The model now holds the
+share of a level that its delays let the demodulator keep (dac_share), and the
+bench places its decision points on that share; it then read no miss. On the
+transistors the lag moves the code that the search finds by about 4 x 4.8 ns /
+1 us of the imbalance (0.038 fF at 2 fF), not the residual that it leaves; it is
+listed in signoff/pending as dac_lag.
+
+Whole-channel CPU time with the matched pair
+--------------------------------------------
+The redrawn core extracts to 164 MOS devices, one a finger, against 99 in the
+first layout and about 25 multi-finger instances in the schematic, and the whole
+channel spends about 90 % of its time loading the matrix. Over the first 20 us
+of null_pos at tt, with ``rusage all`` on copies of the run decks, the extracted
+channel took 54.8 s of CPU against 38.7 s for the schematic at the same 6058
+time points. A whole null_pos run at tt took 687 s with three to six other runs
+on the machine and 815 s in a run of ``signoff run`` with about ten. Bleed and
+tail fingers of twice the width would take off 18 devices, about 4 % of the
+load, and moved the gain at ff_hot by -0.17 to -0.29 dB, so they were not kept.
+The pedestal decks now run at reltol 3e-4, as the null decks did: pedestal_low at
+ss_cold read 6.211 against 6.204 mV/mV and pedestal_hold at tt 0.016 against
+0.012, in about a fifth less CPU. In the .ci/run of commit e0a0362 the null runs
+still took 10.2 to 13.0 minutes of CPU against the plan's 12. The 20 us test at
+reltol 1e-3 took 27 % less CPU than at 3e-4 (4527 against 6058 time points), and
+the seven null runs at 1e-3 (``signoff sim signoff/kadsense.toml BENCH --corner
+C`` on a copy of the tree, seven at once) kept every code and read:
+
+========= ======= ================ ================ ========
+Bench     Corner  Residual 3e-4    Residual 1e-3    CPU min
+========= ======= ================ ================ ========
+null_pos  tt      +0.0029629       +0.0028287       8.6
+null_pos  ss_cold +0.04095         +0.040133        8.0
+null_pos  ff_hot  -0.02857         -0.029708        7.2
+null_neg  tt      -0.0031492       -0.0030117       8.9
+null_neg  ss_cold -0.041242        -0.040376        7.7
+null_neg  ff_hot  +0.028315        +0.02945         7.3
+null_mid  ss_cold -0.0047705       -0.0053406       7.7
+========= ======= ================ ================ ========
+
+The residual moved by 0.0011 fF or less, a hundredth of the row, so the null
+decks now run at reltol 1e-3.
+
