@@ -144,7 +144,7 @@ carrier                   1 MHz square wave   rail to rail, 5 ns edges, 200 Ohm 
 logic clock               2 MHz               carrier toggles 25 ns after each rising edge
 bias current              10 uA               into ibias
 sensor                    4 x 20 fF bridge    100 fF of interconnect on each sense node
-imbalance                 +-2.6 fF            the DAC spans +-3.65 fF at tt
+imbalance                 +-2.6 fF            the DAC spans +-2.88 fF at tt
 ========================= =================== =======================================
 
 Operation
@@ -189,9 +189,10 @@ and gates nothing.
 .. include:: results.rst
 
 The drawn core alone (signoff/core.toml, from its extraction, the same CI run)
-reads an input-referred noise at 1 MHz of 9.73, 8.59 and 11.08 nV/rtHz at tt,
+reads an input-referred noise at 1 MHz of 9.73, 8.63 and 11.29 nV/rtHz at tt,
 ss_cold and ff_hot against its row core_noise of 15, with DRC clean and LVS
-matched. Both configurations ended SIGNOFF PASS in that run.
+matched. Its extraction puts 6.92 fF of wiring on sp and 6.84 fF on sn. Both
+configurations ended SIGNOFF PASS in that run.
 
 The noise figures are estimates from ngspice's .noise analysis of the channel at
 rest. .noise sees neither the reset's sampled kT/C noise nor the DAC's
@@ -202,6 +203,30 @@ hold and filter, and its DAC level carries the .noise density of the DAC's outpu
 at 1 kHz. The model bench prints the model's response to a 1 mV reset sample
 summed over eight frames (model_resp_sum_hold and model_resp_sum_low), beside
 the transistor pedestal benches' pedestal_hold and pedestal_low.
+
+The noise at 1 MHz by device group, input-referred at the sense nodes, from one
+``make noise-groups`` run at tt on the schematic core (doc/noise_groups.rst, which
+also lists 1, 10 and 100 kHz), beside the plan's budget:
+
+============================== ========= ========= ======= ==============
+Group                          nV/rtHz   % power   1/f %   Budget nV/rtHz
+============================== ========= ========= ======= ==============
+input pair                     5.80      29.9      58      9.4 (5 and 8)
+preamp loads and bleed         2.93      7.6       24      6
+DDA (dda_in, dda_out)          4.72      19.8      29      6
+divider and dc path (dda_fb)   5.25      24.5      4       5
+DAC (trim_dac)                 2.25      4.5       0       4
+bias                           1.99      3.5       13      ..
+bench return (1 GOhm)          3.37      10.1      0       ..
+preamp tail and other          0.08      0.0       ..      ..
+total                          10.61     100.0     ..      14.2
+============================== ========= ========= ======= ==============
+
+Only the divider and dc path sit above their share, by 0.25 nV/rtHz. The bench's
+1 GOhm dc return, which stands in for the periodic reset, is a tenth of the power
+at 1 MHz and makes the rise of the curve below it: 90 % of the power at 1 kHz
+(2.8 uV/rtHz of 3.0) and 88 % at 10 kHz, as its 4 fA/rtHz into the node's
+capacitance predicts. The rest of the channel makes about 0.12 uV/rtHz at 10 kHz.
 
 Curves
 ------
@@ -215,9 +240,9 @@ core extracted; scripts/plot_datasheet.py):
 .. image:: input_noise.png
 
 The real-number model against the transistors on the 0.4 fF step at code 32 with
-the rounding unit on, at tt (bench model; scripts/plot_datasheet.py). The plot
-shows the transistor run with the step and the model, each less its mean over
-frames 3 and 4:
+the rounding unit on, at tt (bench model, the same CI run; scripts/plot_datasheet.py).
+The plot shows the difference of the two transistor runs, with the step and
+without it, and the model less its mean over frames 3 and 4:
 
 .. image:: model_step.png
 
@@ -229,11 +254,12 @@ same operating point, with the step and without it, and the agreement row takes
 the transistors' step as the mean over frames 7 and 8, after the step in frame
 5, of the difference of the two runs' filter outputs, in which the start-up
 cancels. The model starts settled; its step is its mean over frames 7 and 8 less
-its mean over frames 3 and 4. In a run of the model bench at tt (``signoff sim
-signoff/kadsense.toml model --corner tt``, core extracted), the run without the
-step fell by 0.57 mV from frames 3 and 4 to frames 7 and 8, so the difference
-read a transistor step of 35.80 mV where the run with the step less its own
-baseline read 35.23 mV.
+its mean over frames 3 and 4. In the CI run the transistors' step read
+79.39 mV and the model's 78.68 mV (0.89 %), and the shape of the two
+steps over the frames after it differed by 0.76 % rms of the step. With the
+120 um pair a run of the model bench at tt saw the run without the step fall by
+0.57 mV from frames 3 and 4 to frames 7 and 8, so the difference read a step of
+35.80 mV where the run with the step less its own baseline read 35.23 mV.
 
 The search over +-2.6 fF from the model (``make transfer``, doc/transfer.rst):
 
@@ -252,16 +278,20 @@ preamp (``make sweep``, doc/input_sweep.rst):
 Open items
 ----------
 
-signoff/pending lists what is not met, with its best figure; CI prints it.
-input_match and gain_loop have three recorded attempts each in
-doc/failures.rst. The wiring on the sense nodes is mostly fringe along the wide
-input pair's gate edges, so sense_wiring follows input_match. The gain row
-itself is met at every corner.
+signoff/pending lists what is not met, with its best figure; CI prints it. Every
+row of the specification is met. Three items of the plan stay open:
 
-============ ============================================= ==========================================
-Item         Figure                                        Plan
-============ ============================================= ==========================================
-input_match  input pair 120 um, 444 fF of gate capacitance matched to the 145 fF of sensor and wiring
-sense_wiring 15.7 fF on sp, 14.6 fF on sn, extracted       10 fF or less a node
-gain_loop    T of 5.3 to 5.5 at 1 MHz (stab bench)         10 or more
-============ ============================================= ==========================================
+=========== ================================================= ======================
+Item        Figure                                            Plan
+=========== ================================================= ======================
+span_window DAC span 2.69, 2.88 and 3.23 fF (trim bench)      2.6 to 3.1 fF
+dac_lag     DAC path 4.77 ns behind the sensor path (model)   0.013 fF of code shift
+cpu_time    null runs 10.9 to 13.5 min of CPU, CI 31 min      12 and 30 min
+=========== ================================================= ======================
+
+The span's ends lie about 1.2 apart over the corners, because the preamp's gain
+and the main pair's gm both rise at the cold, slow corner; three trim-pair
+attempts are recorded in doc/failures.rst. The DAC's lag moves the code that the
+search finds, not the residual that it leaves. The CPU time of a whole-channel
+run depends on the load on the machine: the same seven null runs took 7.2 to
+8.9 minutes each with seven at once and nothing else running.

@@ -524,3 +524,9 @@ null_mid  ss_cold -0.0047705       -0.0053406       7.7
 The residual moved by 0.0011 fF or less, a hundredth of the row, so the null
 decks now run at reltol 1e-3.
 
+In the .ci/run of the next commit (b2e696c) the same null runs still took 10.9 to
+13.5 minutes, and CI 1885 s against 1528 s before: with eight whole-channel runs,
+the model bench's three decks, the logic bench's eight Icarus parts and the flow
+at once, each ngspice process ran about 1.5 times slower than with seven runs
+alone. The item stays in signoff/pending as cpu_time.
+
