@@ -68,7 +68,9 @@ side's 57 uA past the loads, and the loads (2.5 um by 2 um) stay narrow enough
 that their Vgs leaves headroom for the DDA's PMOS pairs above. Tail and bleed
 come from the same nbias units, and a cascode at the pair's density on vrst
 holds the bleed reference's drain at the tail's level, so both follow the
-supply alike.
+supply alike. The preamp's gain reads 4.06, 4.20 and 3.84 and its output pole
+122, 126 and 116 MHz at tt, ss_cold and ff_hot, from hand runs of the ac bench's
+deck with the core extracted, probed at the preamp's outputs; no row holds them.
 
 Layout
 ------
@@ -78,7 +80,10 @@ the vss rail, the PMOS devices and the preamp's loads above on the vdd rail.
 Every pair (input, loads, bleed, main, feedback, trim and the o1 loads) is drawn
 ABBA between dummies. sp and sn run on the two lowest tracks straight over the
 input pair and change tracks at its centre, so both see the same neighbours; the
-other differential tracks lie between vss shields over equal spans. One guard
+other differential tracks lie between vss shields over equal spans. The
+extraction puts 6.92 and 6.84 fF on sp and sn; the halves of fb, dac and tdp/tdn
+still differ by 0.5 to 0.7 fF, because the gate contacts of the outer quarters
+of an ABBA row face drains and those of the inner quarters face each other. One guard
 ring with two rows of contacts is strapped to the vss rail at five points.
 
 The rails are Metal1 and Metal2 in parallel, 4 um wide (14.6 mOhm per um at the

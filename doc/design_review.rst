@@ -204,9 +204,11 @@ which test or run in this project covers it. Severity is the reviewers' own.
      - A 50 MHz preamp pole delays the sensor path by 3.2 ns against the DAC
        path, which separates the code from the imbalance by 0.025 fF at 2 fF.
      - moderate
-     - The preamp's loads keep its pole near 150 MHz with the wider DDA
-       pairs on its output; the delay moves the code that the search finds,
-       not the output that it leaves.
+     - The preamp's loads keep its pole at 116 to 126 MHz with the core
+       extracted and the wider DDA pairs on its output. The wider trim pair
+       made the DAC path 4.8 ns slower instead (signoff/pending, dac_lag); the
+       delay moves the code that the search finds, not the output that it
+       leaves.
      - rows residual_pos and residual_neg; the model bench's measured delays
        in the logic bench
    * - 24
