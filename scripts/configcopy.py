@@ -17,3 +17,12 @@ def write_copy(path, extra="", replace=None):
     with open(path, "w") as handle:
         handle.write(text + extra)
     return path
+
+
+def jobs(argv, default=2):
+    """Simulations at once from a record target's arguments, [-j N]; None if they are off."""
+    if len(argv) == 1:
+        return default
+    if len(argv) == 3 and argv[1] == "-j" and argv[2].isdigit() and int(argv[2]) > 0:
+        return int(argv[2])
+    return None

@@ -19,7 +19,7 @@ import re
 import subprocess
 import sys
 
-from configcopy import write_copy
+from configcopy import jobs, write_copy
 
 OUT = "build/crossings"
 DOC = "doc/crossings.rst"
@@ -110,10 +110,8 @@ def supply_gains(copy, cores):
 
 
 def main(argv):
-    cores = 2
-    if len(argv) == 3 and argv[1] == "-j" and argv[2].isdigit() and int(argv[2]) > 0:
-        cores = int(argv[2])
-    elif len(argv) != 1:
+    cores = jobs(argv)
+    if cores is None:
         print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
         return 2
     copy = write_copy(os.path.join(OUT, "crossings.toml"), EXTRA_CORNERS)

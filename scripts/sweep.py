@@ -22,7 +22,7 @@ import sys
 import textwrap
 
 import spicenet
-from configcopy import write_copy
+from configcopy import jobs, write_copy
 
 WIDTHS_UM = list(range(10, 61, 5)) + [80, 120]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -145,10 +145,8 @@ def read_width(width):
 
 
 def main(argv):
-    cores = 2
-    if len(argv) == 3 and argv[1] == "-j" and argv[2].isdigit() and int(argv[2]) > 0:
-        cores = int(argv[2])
-    elif len(argv) != 1:
+    cores = jobs(argv)
+    if cores is None:
         print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
         return 2
     try:

@@ -18,3 +18,12 @@ def test_missing_text_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(configcopy, "CONFIG", str(source))
     with pytest.raises(ValueError):
         configcopy.write_copy(str(tmp_path / "copy.toml"), "", {"preamp": "x"})
+
+
+def test_jobs_argument():
+    from configcopy import jobs
+    assert jobs(["x"]) == 2
+    assert jobs(["x", "-j", "5"]) == 5
+    assert jobs(["x", "-j", "0"]) is None
+    assert jobs(["x", "-j"]) is None
+    assert jobs(["x", "5"]) is None
