@@ -141,8 +141,9 @@ starts and writes its table into doc/, misses included:
 
 | Command | Record |
 |---|---|
-| `make sweep` | input pair width against capacitance-referred noise at tt, doc/input_sweep.rst and .png (about a minute) |
-| `make crossings` | each block's short bench at ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -20 C and tt with the passives at wcs and bcs, doc/crossings.rst (a few minutes) |
+| `make sweep` | input pair width against noise at tt, ss_cold and ff_hot and capacitance-referred noise at tt, with the pair's gate capacitance, doc/input_sweep.rst and .png (39 runs, a few minutes; `JOBS=N` runs N at once) |
+| `make crossings` | each block's short bench and the noise bench at ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -20 C and tt with the passives at wcs and bcs, and the gain at tt from 1.08 to 1.32 V, doc/crossings.rst (a few minutes) |
+| `make noise-groups` | the channel's .noise at tt by device group at 1 kHz to 1 MHz, schematic core, doc/noise_groups.rst (seconds) |
 | `make mismatch-null` | null_pos and null_neg on 8 fixed-seed mismatch samples at tt and ss_cold, doc/mismatch_null.rst (about 45 minutes on 8 cores) |
 | `make transfer` | the search around the real-number model at 53 imbalances over +-2.6 fF, doc/transfer.rst and .png (under a minute) |
 | `make spectrum` | a 20 ms noise record of the real-number model, referred to one sense capacitor, doc/noise_spectrum.rst and .png (about 3 minutes) |
