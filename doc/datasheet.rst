@@ -284,7 +284,8 @@ Open items
 ----------
 
 signoff/pending lists what is not met, with its best figure; CI prints it. Every
-row of the specification is met. Three items of the plan stay open:
+row of the specification is met at the sign-off corners. Three items of the plan
+stay open:
 
 =========== ================================================= ======================
 Item        Figure                                            Plan
@@ -293,6 +294,22 @@ span_window DAC span 2.69, 2.88 and 3.23 fF (trim bench)      2.6 to 3.1 fF
 dac_lag     DAC path 4.77 ns behind the sensor path (model)   0.013 fF of code shift
 cpu_time    null runs 10.9 to 13.5 min of CPU, CI 31 min      12 and 30 min
 =========== ================================================= ======================
+
+make crossings (doc/crossings.rst) ran each block's shortest bench and the noise
+bench at the crossings of the specification's ranges on this design, and three
+items missed there are listed as well:
+
+================= ============================================ ==================
+Item              Figure at the crossing                       Row
+================= ============================================ ==================
+crossing_highpass 15.35 kHz at ff 1.32 V -20 C                 highpass, 7 to 14
+crossing_span     2.48 fF at ff 1.32 V -20 C                   trim_span, 2.6
+crossing_t_gain   7.79 and 8.53 at ss and ff, 1.08 V 85 C      t_gain_1m, 10
+================= ============================================ ==================
+
+The cold crossing is the low end of the span's spread, and there the DDA's
+higher gain also raises the dc path's loop gain, which lifts the high-pass
+corner, as it did with the first cut's gain-loop attempts.
 
 The span's ends lie about 1.2 apart over the corners, because the preamp's gain
 and the main pair's gm both rise at the cold, slow corner; three trim-pair

@@ -80,9 +80,11 @@ it names, and the planted faults (a divider slip caught by the gain row, a
 filter-resistor slip caught by the model bench's filter row, a search that ends
 a bit early caught by the logic bench, and the feedback pair's drains crossed in
 the core's layout, caught by its LVS) are all caught. Every stretch row is met: the residual within 0.041 fF at ss_cold, and the model's capacitance noise floor 0.00146 aF/rtHz against 0.003. signoff/pending
-lists three items of the plan that are not rows of the specification: the DAC
-span's window over the corners, the DAC path's lag behind the sensor path and
-the CPU time (see the datasheet). The core alone (signoff/core.toml) reads an input-referred noise
+lists what is not met: three items of the plan (the DAC span's window over the
+corners, the DAC path's lag behind the sensor path and the CPU time), and three
+misses of make crossings outside the sign-off corners (the high-pass corner and
+the DAC span at ff 1.32 V -20 C, and the gain loop's T at 1.08 V 85 C); see the
+datasheet. The core alone (signoff/core.toml) reads an input-referred noise
 of 9.73, 8.63 and 11.29 nV/rtHz at tt, ss_cold and ff_hot from its
 extraction, against 15, with 6.92 and 6.84 fF of wiring on sp and sn.
 
