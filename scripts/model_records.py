@@ -8,8 +8,8 @@ Both run rtl/kadsense_model.sv in Icarus with the committed parameters
 
 transfer runs the search kadsense_ctrl around the model (bench/model/transfer_tb.sv)
 at each imbalance from -2.6 to +2.6 fF in 0.1 fF steps, noise off, and records the
-final code, the residual that the code leaves (the imbalance less the model's level
-of that code) and the filter output over two frames after the search. The filter
+final code, the residual that the code leaves (the imbalance less the level that
+the model's DAC cancels at that code, its lag included) and the filter output over two frames after the search. The filter
 output's slope against the residual is the trimmed channel's sensitivity, and its
 deviation from that line the model's nonlinearity. A residual beyond 0.1 fF, or a
 code below the one before it, is a miss.

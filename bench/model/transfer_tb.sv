@@ -62,7 +62,8 @@ module transfer_tb;
         end
         $display("dc_ff = %.6f", dc_ff);
         $display("code = %0d", trim);
-        $display("level_ff = %.6f", model.level_ff(int'(trim)));
+        // the level that the code cancels through the DAC's lag
+        $display("level_ff = %.6f", model.level_ff(int'(trim)) * model.dac_share);
         $display("vfilt_mv = %.6f", sum_mv / count);
         $finish;
     end
