@@ -530,3 +530,19 @@ the model bench's three decks, the logic bench's eight Icarus parts and the flow
 at once, each ngspice process ran about 1.5 times slower than with seven runs
 alone. The item stays in signoff/pending as cpu_time.
 
+Crossings on the matched pair
+-----------------------------
+make crossings on the built design (doc/crossings.rst) missed the high-pass
+corner (15.35 kHz) and the DAC span (2.48 fF) at ff 1.32 V -20 C, and the gain
+loop's T at 1.08 V 85 C (7.79 at ss, 8.53 at ff). The first two are the cold end
+of the span's spread and the dc path's higher loop gain with the wider DDA pairs.
+One attempt was run on a copy of the tree and not built: integrating capacitors
+of 26 pF (132 um) against 23 pF and a trim degeneration of 2.2 kOhm (8.4 um)
+against 2.5 kOhm, through ``signoff sim signoff/kadsense.toml BENCH --corner C``
+with the core extracted. At ff 1.32 V -20 C the high-pass corner read 13.84 kHz
+and the span 2.604 fF, both inside their rows by little; at the sign-off corners
+the high-pass corner read 9.93 (tt) and 9.19 kHz (ss_cold), the span 2.82
+(ss_cold) and 3.37 fF (ff_hot), and T 10.34 at ss_cold. The span's margin at the
+crossing is too thin to build as it is, and the null, model and pedestal benches
+were not run on it. The items stay in signoff/pending.
+
