@@ -215,6 +215,8 @@ bench run and names that run in its first lines.
 The logic's bench (scripts/logic_bench.py, tests/rtl/kadsense_model_tb.sv) runs
 kadsense_ctrl around the model on imbalances on both sides of every decision
 point and at the span's ends, and checks the final code and the frame timing.
+Its decision points are the model's levels times dac_share, the share of a level
+that the DAC path's lag behind the sensor path leaves after the demodulator.
 scripts/flow.py takes kadsense_ctrl through the stock OpenROAD flow on
 sg13g2_stdcell (flow/config.mk) at the slow and fast corners with a 5% derate in
 the SDC; the flow's `make lvs` fails as installed and is not run.
