@@ -284,7 +284,7 @@ Open items
 ----------
 
 signoff/pending lists what is not met, with its best figure; CI prints it. Every
-row of the specification is met at the sign-off corners. Three items of the plan
+row of the specification is met at the sign-off corners. Two items of the plan
 stay open:
 
 =========== ================================================= ======================
@@ -292,7 +292,6 @@ Item        Figure                                            Plan
 =========== ================================================= ======================
 span_window DAC span 2.69, 2.88 and 3.23 fF (trim bench)      2.6 to 3.1 fF
 dac_lag     DAC path 4.77 ns behind the sensor path (model)   0.013 fF of code shift
-cpu_time    null runs 10.9 to 13.5 min of CPU, CI 31 min      12 and 30 min
 =========== ================================================= ======================
 
 make crossings (doc/crossings.rst) ran each block's shortest bench and the noise
@@ -314,6 +313,6 @@ corner, as it did with the first cut's gain-loop attempts.
 The span's ends lie about 1.2 apart over the corners, because the preamp's gain
 and the main pair's gm both rise at the cold, slow corner; three trim-pair
 attempts are recorded in doc/failures.rst. The DAC's lag moves the code that the
-search finds, not the residual that it leaves. The CPU time of a whole-channel
-run depends on the load on the machine: the same seven null runs took 7.2 to
-8.9 minutes each with seven at once and nothing else running.
+search finds, not the residual that it leaves. In make mismatch-null one of 32
+runs (null_pos at tt, sample 1) stopped on a time step at reltol 1e-3 and ran
+through at 3e-4; it is listed as mismatch_sample.

@@ -546,3 +546,10 @@ the high-pass corner read 9.93 (tt) and 9.19 kHz (ss_cold), the span 2.82
 crossing is too thin to build as it is, and the null, model and pedestal benches
 were not run on it. The items stay in signoff/pending.
 
+The .ci/run of commit 2be083d, with the same circuits and decks, took 8.4 to 9.2
+minutes a null run and 1234 s in all, so the CPU time meets the plan there and
+moves with the load on the machine. make mismatch-null then found one sample
+(null_pos at tt, sample 1) that stopped at 238.5 us with "timestep too small" on
+node ibias at reltol 1e-3; a copy of its deck at 3e-4 ran to the end in 661 s.
+The null decks' tolerance is listed in signoff/pending as mismatch_sample.
+
