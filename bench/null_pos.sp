@@ -11,7 +11,8 @@
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 * 1e-3 against [spice]'s 1e-4 kept every code and moved the residual by 0.0011 fF
 * or less against 3e-4, for a third less CPU (doc/failures.rst, whole-channel CPU
-* time with the matched pair)
+* time with the matched pair). One mismatch sample of make mismatch-null stopped
+* on a time step at 1e-3 and ran through at 3e-4 (signoff/pending, mismatch_sample).
 .options reltol=1e-3
 .tran 10n 241u
 .control
