@@ -16,13 +16,13 @@ xcip im int_y cap_cmim w=124u l=124u $ 23 pF, holds the corner under 14 kHz at f
 xcin ip vcmi cap_cmim w=124u l=124u $ matched to xcip
 
 * offset amplifier, two stages for dc gain, 8 uA
-xot ot pbias vdd vdd sg13_lv_pmos w=3.2u l=2u $ tail, 4 uA
+xot ot pbias vdd vdd sg13_lv_pmos w=6.4u l=1u $ tail, 4 uA
 xoa om im ot vdd sg13_lv_pmos w=16u l=2u ng=2 $ large area for low offset
 xob ox ip ot vdd sg13_lv_pmos w=16u l=2u ng=2 $ matched to xoa
 xom om om vss vss sg13_lv_nmos w=1u l=8u $ long L mirror
 xon ox om vss vss sg13_lv_nmos w=1u l=8u $ matched to xom
 xo2 int_x ox vss vss sg13_lv_nmos w=2u l=8u $ second stage, mirror density
-xo2p int_x pbias vdd vdd sg13_lv_pmos w=3.2u l=2u $ second-stage load, 4 uA
+xo2p int_x pbias vdd vdd sg13_lv_pmos w=6.4u l=1u $ second-stage load, 4 uA
 xocm ox oz cap_cmim w=45u l=45u $ Miller capacitor, 3 pF
 xorz oz int_x vss rppd w=0.5u l=96u $ 50 kOhm, zero above the second stage's pole
 
@@ -31,8 +31,8 @@ xrf int_x vf vss rppd w=0.5u l=1920u $ 1 MOhm
 xcf vf vss cap_cmim w=36.5u l=36.5u $ 2 pF, carrier ripple filter
 
 * injector; the tail current returns through the divider
-xgtp gp pbias vdd vdd sg13_lv_pmos w=3.2u l=2u $ injector tail half, 4 uA
-xgtn gn pbias vdd vdd sg13_lv_pmos w=3.2u l=2u $ matched to xgtp
+xgtp gp pbias vdd vdd sg13_lv_pmos w=6.4u l=1u $ injector tail half, 4 uA
+xgtn gn pbias vdd vdd sg13_lv_pmos w=6.4u l=1u $ matched to xgtp
 xgp fb_p vf gp vdd sg13_lv_pmos w=4u l=1u $ injector input
 xgn fb_n vcmi gn vdd sg13_lv_pmos w=4u l=1u $ matched to xgp
 xrg gp gn vss rppd w=0.5u l=96u $ 50 kOhm degeneration, so Gm2 follows R
