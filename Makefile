@@ -83,8 +83,8 @@ mismatch-null: rtl venv
 
 # Records of the real-number model, with the committed parameters
 transfer: venv
-	@echo "transfer: the search around the real-number model at 53 imbalances from -2.6 to"
-	@echo "  +2.6 fF, noise off (about 3 seconds a point, under a minute on 8 cores)"
+	@echo "transfer: the search around the real-number model at 289 imbalances from -2.6 to"
+	@echo "  +2.6 fF, five a 0.09 fF LSB, noise off (about 3 seconds a point, a few minutes on 8 cores)"
 	$(VPY) scripts/model_records.py transfer
 	@echo "transfer: table in doc/transfer.rst, plot in doc/transfer.png"
 

@@ -7,7 +7,8 @@ Both run rtl/kadsense_model.sv in Icarus with the committed parameters
 (rtl/kadsense_model_params.svh, from a model bench run at tt).
 
 transfer runs the search kadsense_ctrl around the model (bench/model/transfer_tb.sv)
-at each imbalance from -2.6 to +2.6 fF in 0.1 fF steps, noise off, and records the
+at each imbalance from -2.6 to +2.6 fF in 0.018 fF steps (five a 0.09 fF LSB, so the
+residual shows the LSB's own sawtooth and no beat of step and LSB), noise off, and records the
 final code, the residual that the code leaves (the imbalance less the level that
 the model's DAC cancels at that code, its lag included) and the filter output over two frames after the search. The filter
 output's slope against the residual is the trimmed channel's sensitivity, and its
@@ -38,7 +39,8 @@ CTRL = os.path.join(ROOT, "rtl", "kadsense_ctrl.sv")
 TRANSFER_TB = os.path.join(ROOT, "bench", "model", "transfer_tb.sv")
 MODEL_TB = os.path.join(ROOT, "bench", "model", "model_tb.sv")
 
-IMBALANCES = [round(-2.6 + 0.1 * k, 3) for k in range(53)]
+TRANSFER_STEP_FF = 0.018
+IMBALANCES = [round(-2.6 + TRANSFER_STEP_FF * k, 4) for k in range(int(5.2 / TRANSFER_STEP_FF) + 1)]
 RESIDUAL_LIMIT = 0.1
 
 SPECTRUM_DT_NS = 2.0
@@ -142,7 +144,7 @@ def transfer(jobs):
 
     def point(index):
         dc = IMBALANCES[index]
-        text = run(["vvp", "-n", image, f"+dc_ff={dc}"], folder, os.path.join(folder, f"point_{index:02d}.log"))
+        text = run(["vvp", "-n", image, f"+dc_ff={dc}"], folder, os.path.join(folder, f"point_{index:03d}.log"))
         return point_figures(text)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:

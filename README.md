@@ -150,7 +150,7 @@ starts and writes its table into doc/, misses included:
 | `make crossings` | each block's short bench and the noise bench at ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -20 C and tt with the passives at wcs and bcs, and the gain at tt from 1.08 to 1.32 V, doc/crossings.rst (a few minutes) |
 | `make noise-groups` | the channel's .noise at tt by device group at 1 kHz to 1 MHz, schematic core, doc/noise_groups.rst (seconds) |
 | `make mismatch-null` | null_pos and null_neg on 8 fixed-seed mismatch samples at tt and ss_cold, doc/mismatch_null.rst (about 45 minutes on 8 cores) |
-| `make transfer` | the search around the real-number model at 53 imbalances over +-2.6 fF, doc/transfer.rst and .png (under a minute) |
+| `make transfer` | the search around the real-number model at 289 imbalances over +-2.6 fF, five a 0.09 fF LSB, doc/transfer.rst and .png (a few minutes) |
 | `make spectrum` | a 20 ms noise record of the real-number model, referred to one sense capacitor, doc/noise_spectrum.rst and .png (about 3 minutes) |
 | `make core-gds`, `make core-png` | the core's GDS in build/gds, and doc/core_layout.png |
 
