@@ -22,7 +22,7 @@ xsw sp sn vrst vdd vdd 0 reset_sw
 xcore sp sn fb_p fb_n dac_n dac_p o1_p o1_n cm1_ctl cm1_gate nbias pbias vrst vdd 0 core
 xout o1_p o1_n out_p out_n vcmo cm2_ctl cm2_gate nbias pbias vdd 0 dda_out
 xfb div_p div_n sense_p sense_n fb_p fb_n int_x int_y vcmi pbias vdd 0 dda_fb
-xdac 0 0 0 0 0 vdd 0 0 dac_p dac_n vcmi nbias ref_x ref_y vdd 0 trim_dac
+xdac 0 0 0 0 0 vdd 0 vdd vdd dac_p dac_n vcmi nbias ref_x ref_y vdd 0 trim_dac $ carrier and chop high: the reference holds the divided supply
 xdemod out_p out_n 0 0 lp_p lp_n vdd 0 demod
 xcmp lp_p lp_n 0 cmp vdd 0 comparator
 cwop out_p 0 20f

@@ -3,17 +3,17 @@
 * joined in the channel and broken by the stab bench's probe.
 .subckt dda_fb div_p div_n sense_p sense_n fb_p fb_n int_x int_y vcmi pbias vdd vss
 
-* divider, beta 1/25, R1 || R2 = 10k
+* divider, beta 1/25.4, R1 || R2 = 9.9k
 xr1p div_p fb_p vss rppd w=1u l=962u $ R1 250 kOhm
 xr1n div_n fb_n vss rppd w=1u l=962u $ matched to xr1p
-xr2p fb_p vcmi vss rppd w=1u l=40u $ R2 10.4 kOhm, beta 1/25
-xr2n fb_n vcmi vss rppd w=1u l=40u $ matched to xr2p
+xr2p fb_p vcmi vss rppd w=1u l=39.4u $ R2 10.3 kOhm, beta 1/25.4: 0.12 dB up for the hot crossings
+xr2n fb_n vcmi vss rppd w=1u l=39.4u $ matched to xr2p
 
 * integrator; input resistors carry the whole output swing
 xrip sense_p im vss rppd w=0.5u l=6160u $ 3.2 MOhm, takes the whole output swing
 xrin sense_n ip vss rppd w=0.5u l=6160u $ matched to xrip
-xcip im int_y cap_cmim w=124u l=124u $ 23 pF, holds the corner under 14 kHz at ff 1.32 V -20 C (make crossings)
-xcin ip vcmi cap_cmim w=124u l=124u $ matched to xcip
+xcip im int_y cap_cmim w=131.3u l=131.3u $ 25.8 pF, the corner's R x C spread centred in 8 to 13 kHz
+xcin ip vcmi cap_cmim w=131.3u l=131.3u $ matched to xcip
 
 * offset amplifier, two stages for dc gain, 8 uA
 xot ot pbias vdd vdd sg13_lv_pmos w=6.4u l=1u $ tail, 4 uA
@@ -33,7 +33,7 @@ xcf vf vss cap_cmim w=36.5u l=36.5u $ 2 pF, carrier ripple filter
 * injector; the tail current returns through the divider
 xgtp gp pbias vdd vdd sg13_lv_pmos w=6.4u l=1u $ injector tail half, 4 uA
 xgtn gn pbias vdd vdd sg13_lv_pmos w=6.4u l=1u $ matched to xgtp
-xgp fb_p vf gp vdd sg13_lv_pmos w=4u l=1u $ injector input
-xgn fb_n vcmi gn vdd sg13_lv_pmos w=4u l=1u $ matched to xgp
+xgp fb_p vf gp vdd sg13_lv_pmos w=20u l=1u ng=4 $ weak inversion, so 2/gm follows R under pbias; low Vsg keeps the tails saturated
+xgn fb_n vcmi gn vdd sg13_lv_pmos w=20u l=1u ng=4 $ matched to xgp
 xrg gp gn vss rppd w=0.5u l=96u $ 50 kOhm degeneration, so Gm2 follows R
 .ends dda_fb

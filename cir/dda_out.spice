@@ -29,14 +29,14 @@ xln out_n cm2_gate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8 $ matched to xlp
 * Miller compensation with nulling resistors
 xccp o1_p zp cap_cmim w=9.5u l=9.5u $ 135 fF, sets the gain-loop crossing
 xccn o1_n zn cap_cmim w=9.5u l=9.5u $ matched to xccp
-xrzp zp out_p vss rppd w=1u l=12u $ 3.1 kOhm, zero in the left half-plane
-xrzn zn out_n vss rppd w=1u l=12u $ matched to xrzp
+xrzp zp out_p vss rppd w=1u l=14u $ 3.6 kOhm, zero in the left half-plane
+xrzn zn out_n vss rppd w=1u l=14u $ matched to xrzp
 
 * output common-mode sense; with the pair's gate it is a lag network
 xrsp out_p cms vss rppd w=0.5u l=770u $ 400 kOhm, light load on out
 xrsn out_n cms vss rppd w=0.5u l=770u $ matched to xrsp
-xcsp out_p cms cap_cmim w=8u l=8u $ 96 fF against 1.5 pF of gate, lag zero near 4 MHz
-xcsn out_n cms cap_cmim w=8u l=8u $ matched to xcsp
+xcsp out_p cms cap_cmim w=9.5u l=9.5u $ 135 fF against 1.5 pF of gate, lead zero near 3 MHz
+xcsn out_n cms cap_cmim w=9.5u l=9.5u $ matched to xcsp
 
 * CMFB transconductor; its mirrored difference goes into the load diodes
 xct ct nbias vss vss sg13_lv_nmos w=16u l=2u ng=8 $ 8 nbias units, 80 uA (about 65 uA at ss_cold)

@@ -15,7 +15,7 @@ xout o1_p o1_n out_p out_n vcmo cm2 cm2 nbias pbias vdd vss dda_out
 xfb out_p out_n out_p out_n fb_p fb_n vint vint vcmi pbias vdd vss dda_fb
 
 * trim, demodulator, comparator
-xdac trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d search_d chop dac_p dac_n vcmi nbias vref vref vdd vss trim_dac
+xdac trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d search_d chop car dac_p dac_n vcmi nbias vref vref vdd vss trim_dac
 xdemod out_p out_n chop hold_d lp_p lp_n vdd vss demod
 xcmp lp_p lp_n cmp_clk_d cmp vdd vss comparator
 

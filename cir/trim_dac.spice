@@ -1,7 +1,7 @@
 * trim_dac: 6-bit current-steering trim DAC, commutated by chop
 * ref_x (the reference amplifier's output) and ref_y (the gate it drives) are joined
 * in the channel and broken by the stab bench's probe.
-.subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 search chop dac_p dac_n vcmi nbias ref_x ref_y vdd vss
+.subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 search chop car dac_p dac_n vcmi nbias ref_x ref_y vdd vss
 
 * control complements, kit cells
 xic1 chb chop vdd vss sg13g2_inv_1 $ chop complement
@@ -21,31 +21,62 @@ xit5b t5d t5b vdd vss sg13g2_inv_1 $ bit 5 rebuffered
 xisa srb search vdd vss sg13g2_inv_1 $ search complement
 xisb srd srb vdd vss sg13g2_inv_1 $ search rebuffered
 
-* vref: long NMOS diode at 1 uA
-* ten nbias-sized devices in series make 1 uA; a single narrow device does not track
-xmb00 pa nbias pb1 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 1
-xmb01 pb1 nbias pb2 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 2
-xmb02 pb2 nbias pb3 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 3
-xmb03 pb3 nbias pb4 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 4
-xmb04 pb4 nbias pb5 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 5
-xmb05 pb5 nbias pb6 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 6
-xmb06 pb6 nbias pb7 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 7
-xmb07 pb7 nbias pb8 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 8
-xmb08 pb8 nbias pb9 vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 9
-xmb09 pb9 nbias vss vss sg13_lv_nmos w=2u l=2u $ 1 uA stack, part 10
-xmb1 pa pa vdd vdd sg13_lv_pmos w=1u l=4u $ 1 uA diode
-xmb2 vr pa vdd vdd sg13_lv_pmos w=1u l=4u $ 1 uA into vref diode
-xmvr vr vr vss vss sg13_lv_nmos w=0.3u l=15u $ near zero-TC density
+* vref: the carrier's high level, divided in rppd and sampled while the carrier is
+* high. The sensor's signal scales with the carrier's amplitude, so a full scale that
+* follows it cancels a fixed number of fF. A held sample settles in a few carrier
+* periods and carries no 1 MHz ripple; an average would need a pole near 1 kHz to
+* bring its ripple below 0.1 %, and some 300 us to settle.
+* The tap lags the carrier by 20 ns, so the switch opens on the falling edge before
+* the tap has moved. The switch closes 80 ns after the rising edge, once the tap has
+* settled, so the hold never shares charge with a low tap. With the carrier held
+* low the hold floats and settles where leakage puts it (0.36 to 0.92 V over the
+* corners), so a bench's operating point holds the carrier high.
+xrd0 car rd1 vss rppd w=0.5u l=57u $ divider top 1, 30 kOhm unit
+xrd1 rd1 rd2 vss rppd w=0.5u l=57u $ divider top 2
+xrd2 rd2 rd3 vss rppd w=0.5u l=57u $ divider top 3
+xrd3 rd3 rd4 vss rppd w=0.5u l=57u $ divider top 4
+xrd4 rd4 rd5 vss rppd w=0.5u l=57u $ divider top 5
+xrd5 rd5 rd6 vss rppd w=0.5u l=57u $ divider top 6
+xrd6 rd6 rd7 vss rppd w=0.5u l=57u $ divider top 7
+xrd7 rd7 rd8 vss rppd w=0.5u l=57u $ divider top 8
+xrd8 rd8 rd9 vss rppd w=0.5u l=57u $ divider top 9
+xrd9 rd9 rd10 vss rppd w=0.5u l=57u $ divider top 10
+xrd10 rd10 tap vss rppd w=0.5u l=57u $ divider top 11
+xrd11 tap rd12 vss rppd w=0.5u l=57u $ divider bottom 1
+xrd12 rd12 rd13 vss rppd w=0.5u l=57u $ divider bottom 2
+xrd13 rd13 rd14 vss rppd w=0.5u l=57u $ divider bottom 3
+xrd14 rd14 rd15 vss rppd w=0.5u l=57u $ divider bottom 4
+xrd15 rd15 rd16 vss rppd w=0.5u l=57u $ divider bottom 5
+xrd16 rd16 rd17 vss rppd w=0.5u l=57u $ divider bottom 6
+xrd17 rd17 rd18 vss rppd w=0.5u l=57u $ divider bottom 7
+xrd18 rd18 rd19 vss rppd w=0.5u l=57u $ divider bottom 8
+xrd19 rd19 rd20 vss rppd w=0.5u l=57u $ divider bottom 9
+xrd20 rd20 rd21 vss rppd w=0.5u l=57u $ divider bottom 10
+xrd21 rd21 rd22 vss rppd w=0.5u l=57u $ divider bottom 11
+xrd22 rd22 rd23 vss rppd w=0.5u l=57u $ divider bottom 12
+xrd23 rd23 rd24 vss rppd w=0.5u l=57u $ divider bottom 13
+xrd24 rd24 rd25 vss rppd w=0.5u l=57u $ divider bottom 14
+xrd25 rd25 rd26 vss rppd w=0.5u l=57u $ divider bottom 15
+xrd26 rd26 vss vss rppd w=0.5u l=57u $ divider bottom 16: 16/27 of car, 1.5 uA at 1.2 V
+xctp tap vss cap_cmim w=7u l=7u $ tap lag, 195 kOhm x 0.11 pF with the wiring
+xic3 chs chb vdd vss sg13g2_inv_1 $ chop copy for the sampler
+xrdl chs chr vss rppd w=0.5u l=432u $ closing delay, 224 kOhm
+xcdl chr vss cap_cmim w=18u l=18u $ closing delay, 0.5 pF
+xsnd shb chs chr vdd vss sg13g2_nand2_1 $ sample enable, low while both are high
+xssp tap shb vh vdd sg13_lv_pmos w=1u l=0.13u $ sample switch; an NMOS gate at 1.08 V would not pass 0.7 V
+xchd vh vss cap_cmim w=26u l=26u $ hold, 1 pF, 150 ns from the divider
 
 * OTA forcing vref across rref. Full scale is (126/40) x vref x rload / rref, with
-* rload two unit segments in parallel and rref 23 in series (about +-49.5 mV), so
-* the span follows vref and the rppd ratio only.
+* rload two unit segments in parallel and rref 19 in series (about +-58 mV), so the
+* span follows the carrier's high level and rppd ratios only. The divider's 16/27
+* and the 19 segments centre the span's spread over the corners and crossings in
+* the plan's 2.6 to 3.1 fF.
 xmot tl nbias vss vss sg13_lv_nmos w=0.2u l=2u $ 1 uA tail
 xmo1 oa rb tl vss sg13_lv_nmos w=2u l=2u $ pair, feedback side
-xmo2 ref_x vr tl vss sg13_lv_nmos w=2u l=2u $ pair, vref side
+xmo2 ref_x vh tl vss sg13_lv_nmos w=2u l=2u $ pair, vref side
 xmo3 oa oa vdd vdd sg13_lv_pmos w=1u l=2u $ mirror load diode
 xmo4 ref_x oa vdd vdd sg13_lv_pmos w=1u l=2u $ mirror load
-xmrr rb ref_y vdd vdd sg13_lv_pmos w=20u l=5u $ 2 uA into rref, low Vsg for OTA headroom
+xmrr rb ref_y vdd vdd sg13_lv_pmos w=20u l=5u $ 2.6 uA into rref, low Vsg for OTA headroom
 xccm ref_x cz cap_cmim w=36u l=36u $ Miller compensation, 1.9 pF for 60 degrees or more
 xrcz cz rb vss rppd w=0.5u l=30u $ nulling resistor, 15.6 kOhm
 xrr0 rb rr1 vss rppd w=0.5u l=27u $ rref segment 1, load unit
@@ -66,11 +97,7 @@ xrr14 rr14 rr15 vss rppd w=0.5u l=27u $ rref segment 15, load unit
 xrr15 rr15 rr16 vss rppd w=0.5u l=27u $ rref segment 16, load unit
 xrr16 rr16 rr17 vss rppd w=0.5u l=27u $ rref segment 17, load unit
 xrr17 rr17 rr18 vss rppd w=0.5u l=27u $ rref segment 18, load unit
-xrr18 rr18 rr19 vss rppd w=0.5u l=27u $ rref segment 19, load unit
-xrr19 rr19 rr20 vss rppd w=0.5u l=27u $ rref segment 20, load unit
-xrr20 rr20 rr21 vss rppd w=0.5u l=27u $ rref segment 21, load unit
-xrr21 rr21 rr22 vss rppd w=0.5u l=27u $ rref segment 22, load unit
-xrr22 rr22 vss vss rppd w=0.5u l=27u $ rref segment 23, load unit
+xrr18 rr18 vss vss rppd w=0.5u l=27u $ rref segment 19, load unit
 
 * NMOS reference diode, gates filtered
 xrfo ref_x ogf vss rppd w=0.5u l=400u $ gate filter, 200 kOhm

@@ -7,6 +7,11 @@ current from x to y. With Tv = -vx/vy and Ti = (1 - ip)/ip the return ratio is
 T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase margin is 180 degrees plus the phase
 of T where |T| falls through one. |T| at the 1 MHz carrier is printed as
 t_LOOP_1m, the least over a loop's files, where the sweep spans 1 MHz.
+
+The gain loop's dc return ratio T0 cannot be read at low frequency, where the dc
+path takes the loop over, so it is fitted: a single pole gives 1/|T|^2 = 1/T0^2 +
+(f / fc)^2, a straight line in f^2 through |T| at 0.5 and 2 MHz. T0 is printed as
+t0_gain; a fit that gives no finite T0 fails.
 """
 
 import cmath
@@ -77,11 +82,31 @@ def magnitude_at(frequency, ratio, target):
     return None
 
 
-def loop_margin(path):
-    """(frequency, least phase margin, |T| at the carrier or None) for one probe file."""
+FIT_FREQUENCIES = (0.5e6, 2e6)
+
+
+def single_pole_t0(frequency, ratio, points=FIT_FREQUENCIES):
+    """(T0, unity crossing fc) of 1/|T|^2 = 1/T0^2 + (f/fc)^2 through two points."""
+    magnitudes = [magnitude_at(frequency, ratio, point) for point in points]
+    if any(value is None for value in magnitudes):
+        raise DataError("the sweep does not span the T0 fit's frequencies")
+    (f1, f2), (t1, t2) = points, magnitudes
+    slope = (1 / t2 ** 2 - 1 / t1 ** 2) / (f2 ** 2 - f1 ** 2)
+    floor = 1 / t1 ** 2 - slope * f1 ** 2
+    if slope <= 0 or floor <= 0:
+        raise DataError(f"|T| of {t1:.3g} and {t2:.3g} fit no single pole")
+    return 1 / math.sqrt(floor), 1 / math.sqrt(slope)
+
+
+def loop_ratio(path):
     table = columns(path, complex_vectors=("vx", "vy", "ip"))
     frequency, vx, vy, ip = need(table, "frequency", "vx", "vy", "ip", path=path)
-    ratio = [return_ratio(*point) for point in zip(vx, vy, ip)]
+    return frequency, [return_ratio(*point) for point in zip(vx, vy, ip)]
+
+
+def loop_margin(path):
+    """(frequency, least phase margin, |T| at the carrier or None) for one probe file."""
+    frequency, ratio = loop_ratio(path)
     found = margins(frequency, ratio)
     if not found:
         low, high = abs(ratio[0]), abs(ratio[-1])
@@ -94,6 +119,7 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     worst = {}
     carrier = {}
+    dc = {}
     try:
         if len(argv) < 2:
             raise DataError("usage: loopgain.py LOOP=FILE ...")
@@ -107,6 +133,10 @@ def main(argv):
                 worst[loop] = margin
             if t_carrier is not None and (loop not in carrier or t_carrier < carrier[loop]):
                 carrier[loop] = t_carrier
+            if loop == "gain":
+                t0, _ = single_pole_t0(*loop_ratio(os.path.join(folder, name)))
+                if "gain" not in dc or t0 < dc["gain"]:
+                    dc["gain"] = t0
     except DataError as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 2
@@ -114,6 +144,8 @@ def main(argv):
         print(f"pm_{loop}_deg = {margin:.4g}")
     for loop, magnitude in carrier.items():
         print(f"t_{loop}_1m = {magnitude:.4g}")
+    for loop, magnitude in dc.items():
+        print(f"t0_{loop} = {magnitude:.4g}")
     return 0
 
 

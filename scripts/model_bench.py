@@ -3,9 +3,12 @@
 At the corner that signoff gives, three ngspice decks (bench/model/) run on the
 corner's header and netlist in $SIGNOFF_DIR. The channel at rest gives the gain and
 its sign, the high-pass and bandwidth, the node's step per fF, the .noise density,
-the DAC's levels, rounding unit and low-frequency noise, and two transients: the
-DDA output's response to the carrier's edges through the sensor and through the
-DAC, and the demodulator's switching instants. The demodulator bench gives the
+the DAC's low-frequency noise, and three transients: the DDA output's response to
+the carrier's edges through the sensor and through the DAC at code 44 (about 1 fF,
+where the output stays linear), with the demodulator's switching instants, and the
+DAC's levels and rounding unit read code by code under the running carrier, as
+bench/trim.sp reads the span, because the DAC's reference is the carrier's high
+level held while the carrier is high. The demodulator bench gives the
 filter corner. The model is then compiled in Icarus with those figures and set
 against the whole channel on transistors at code 32 with the rounding unit on and
 bench clocks, run twice from the same operating point: once with a 0.4 fF step at
@@ -467,20 +470,57 @@ def ngspice(folder, deck):
     return text
 
 
+# DAC levels: one transient under the running carrier, as bench/trim.sp reads the span.
+# The carrier stands high at t = 0, so the transient starts from the operating point of a
+# held reference, which settles by LEVEL_START. From then on each setting holds for one
+# carrier period: the code changes 25 ns after the period's rising edge, and the DAC's
+# output is averaged over the settled parts of the high and the low half-period.
+LEVEL_START = 2e-6
+LEVEL_PERIOD = 1e-6
+LEVEL_CHANGE = 50e-9
+LEVEL_EDGE = 1e-9
+LEVEL_WINDOWS = (("high", 0.2e-6, 0.52e-6), ("low", 0.6e-6, 1.02e-6))
+
+
+def level_settings():
+    """(key, code, search) of each DAC setting, in the order of the level transient."""
+    return [(str(code), code, False) for code in CODES] + [("32r", 32, True)]
+
+
+def level_windows(index):
+    """{state: (from, to)} of setting index's read windows, in s."""
+    start = LEVEL_START + index * LEVEL_PERIOD
+    return {state: (start + low, start + high) for state, low, high in LEVEL_WINDOWS}
+
+
+def level_stop(count):
+    return LEVEL_START + count * LEVEL_PERIOD + 50e-9
+
+
+def level_pwl(values, high):
+    """PWL points of a logic source that takes values[i] (0 or 1) in setting i."""
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            moment = LEVEL_START + index * LEVEL_PERIOD + LEVEL_CHANGE
+            points += [(moment, values[index - 1]), (moment + LEVEL_EDGE, values[index])]
+    return " ".join(f"{t:.6g} {float(high) * v:g}" for t, v in points)
+
+
 def level_commands(high):
-    lines = []
-
-    def code_lines(code, search):
-        out = [f"alter vse dc = {high if search else 0}"]
-        out += [f"alter vt{bit} dc = {high if code >> bit & 1 else 0}" for bit in range(6)]
-        return out
-
-    for code, search, key in [(code, False, str(code)) for code in CODES] + [(32, True, "32r")]:
-        lines += code_lines(code, search)
-        for state, (p, n) in (("high", (CARRIER, 0)), ("low", (0, CARRIER))):
-            lines += [f"alter vcarp dc = {p}", f"alter vcarn dc = {n}", "op",
-                      "let lv = v(x1.dac_p) - v(x1.dac_n)", f"echo \"level {key} {state} $&lv\""]
-    lines += code_lines(32, True) + ["alter vcarp dc = 0", f"alter vcarn dc = {CARRIER}"]
+    """ngspice lines for the level transient; each level is echoed as 'level KEY STATE V'."""
+    settings = level_settings()
+    lines = ["reset"]
+    sources = [(f"vt{bit}", [code >> bit & 1 for _, code, _ in settings]) for bit in range(6)]
+    sources.append(("vse", [int(search) for _, _, search in settings]))
+    lines += [f"alter @{name}[pwl] = [ {level_pwl(values, high)} ]" for name, values in sources]
+    lines += ["save x1.dac_p x1.dac_n", f"tran 1n {level_stop(len(settings)):.6g}",
+              "let lv = v(x1.dac_p) - v(x1.dac_n)"]
+    for index, (key, _, _) in enumerate(settings):
+        for state, (start, stop) in level_windows(index).items():
+            name = f"lv_{key}_{state}"
+            lines += [f"meas tran {name} avg lv from={start:.6g} to={stop:.6g}",
+                      f"echo \"level {key} {state} $&{name}\""]
     return "\n".join(lines)
 
 

@@ -121,3 +121,33 @@ def test_magnitude_at_carrier_of_two_pole_loop():
     half = [value / 2 for value in ratio]
     assert loopgain.magnitude_at(frequency, half, 1e6) == pytest.approx(want / 2, rel=0.01)
     assert loopgain.magnitude_at(frequency[:100], ratio[:100], 1e6) is None
+
+
+def test_t0_fit_of_single_pole_loop():
+    frequency = [10 ** (3 + k / 50) for k in range(251)]
+    for t0, pole in ((20.0, 0.6e6), (40.0, 0.3e6)):
+        ratio = [t0 / (1 + 1j * f / pole) for f in frequency]
+        fitted, crossing = loopgain.single_pole_t0(frequency, ratio)
+        assert fitted == pytest.approx(t0, rel=0.02)
+        assert crossing == pytest.approx(t0 * pole, rel=0.02)
+
+
+def test_t0_fit_fails_without_a_pole_or_span(tmp_path):
+    frequency = [10 ** (3 + k / 50) for k in range(251)]
+    with pytest.raises(DataError):
+        loopgain.single_pole_t0(frequency, [1e-3 * f for f in frequency])
+    with pytest.raises(DataError):
+        loopgain.single_pole_t0(frequency[:100], [10.0] * 100)
+
+
+def test_main_prints_t0_of_gain_loop_only(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency, data = sweep(gain=20.0, p1=0.5e6, p2=300e6)
+    write(tmp_path / "g.txt", frequency, data)
+    write(tmp_path / "c.txt", frequency, data)
+    assert loopgain.main(["loopgain.py", "gain=g.txt", "cmfb=c.txt"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    t0 = [line for line in printed if line.startswith("t0_")]
+    assert len(t0) == 1 and t0[0].startswith("t0_gain = ")
+    # a loop of 20 with its pole at 0.5 MHz, loaded by 50k against 52k, is 20 x 50/52 at dc
+    assert float(t0[0].split("=")[1]) == pytest.approx(20 * 50 / 52, rel=0.03)

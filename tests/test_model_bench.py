@@ -244,3 +244,80 @@ def test_params_render():
     del found["gain_mid"]
     with pytest.raises(bench.BenchError, match="gain_mid"):
         model_params.render(found, "run X")
+
+
+def pwl_value(points, moment):
+    """Value of an ngspice PWL list 't v t v ...' at moment."""
+    numbers = [float(field) for field in points.split()]
+    times, values = numbers[0::2], numbers[1::2]
+    return float(numpy.interp(moment, times, values))
+
+
+def level_sources(text):
+    """{source: PWL points} from the level transient's alter lines."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("alter @"):
+            name = line[len("alter @"):line.index("[")]
+            found[name] = line[line.index("= [") + 3:line.rindex("]")]
+    return found
+
+
+def test_level_commands_set_each_code_in_its_windows():
+    text = bench.level_commands("1.2")
+    sources = level_sources(text)
+    assert sorted(sources) == ["vse", "vt0", "vt1", "vt2", "vt3", "vt4", "vt5"]
+    settings = bench.level_settings()
+    assert [key for key, _, _ in settings] == [str(code) for code in bench.CODES] + ["32r"]
+    for index, (key, code, search) in enumerate(settings):
+        for start, stop in bench.level_windows(index).values():
+            for moment in (start, (start + stop) / 2, stop):
+                bits = [pwl_value(sources[f"vt{bit}"], moment) for bit in range(6)]
+                assert sum(1 << bit for bit, level in enumerate(bits) if level == 1.2) == code
+                assert all(level in (0.0, 1.2) for level in bits)
+                assert pwl_value(sources["vse"], moment) == (1.2 if search else 0.0)
+    # code 63 then the rounded 32: every bit but bit 5 falls, search rises
+    assert pwl_value(sources["vt0"], bench.level_windows(7)["low"][1]) == 1.2
+    assert pwl_value(sources["vt0"], bench.level_windows(8)["high"][0]) == 0.0
+
+
+def test_level_windows_sit_in_settled_half_periods():
+    # bench carrier: rising edges at 25 ns + k us, falling at 525 ns + k us, 5 ns long
+    count = len(bench.level_settings())
+    for index in range(count):
+        windows = bench.level_windows(index)
+        start = bench.LEVEL_START + index * bench.LEVEL_PERIOD
+        change = start + bench.LEVEL_CHANGE + bench.LEVEL_EDGE
+        high, low = windows["high"], windows["low"]
+        assert start + 0.03e-6 < change + 0.1e-6 <= high[0] < high[1] < start + 0.525e-6
+        assert start + 0.53e-6 < low[0] < low[1] < start + 1.025e-6
+        assert low[1] < bench.level_stop(count)
+        if index:
+            assert bench.level_windows(index - 1)["low"][1] < change - bench.LEVEL_EDGE
+    assert bench.level_windows(0)["high"][0] >= 2e-6
+
+
+def test_level_commands_echo_what_dac_outputs_reads():
+    text = bench.level_commands("1.08")
+    measures = [line for line in text.splitlines() if line.startswith("meas tran")]
+    echoes = [line for line in text.splitlines() if line.startswith("echo")]
+    assert len(measures) == len(echoes) == 2 * len(bench.level_settings())
+    assert "tran 1n" in text and "reset" == text.splitlines()[0]
+    # ngspice puts each measured value in place of $&name
+    values = {}
+    printed = []
+    for number, (measure, echo) in enumerate(zip(measures, echoes)):
+        name = measure.split()[2]
+        values[name] = (number - 9) * 1e-3
+        assert echo.startswith('echo "') and echo.endswith('"')
+        printed.append(echo[len('echo "'):-1].replace(f"$&{name}", f"{values[name]:g}"))
+    outputs = bench.dac_outputs("\n".join(printed))
+    assert outputs[("63", "high")] == pytest.approx(values["lv_63_high"])
+    assert outputs[("32r", "low")] == pytest.approx(values["lv_32r_low"])
+    assert len(outputs) == 2 * len(bench.level_settings())
+
+
+def test_dac_outputs_unresolved_measure_fails():
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.dac_outputs("level 63 high $&lv_63_high\n")
+
