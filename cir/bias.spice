@@ -33,7 +33,7 @@ xsu pg su vss vss sg13_lv_nmos w=1u l=2u $ start-up kick
 * cascode of DDA pair fingers on vcmi holds its drain where the tails' sources are.
 xgo pbias ng vss vss sg13_lv_nmos w=4u l=4u ng=4 $ 4 x xg3, 10 uA
 xpc pbias vcmi pd vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ DDA pair fingers at their density
-xpd pd pbias vdd vdd sg13_lv_pmos w=16u l=1u $ pbias unit, 10 uA at tt, at the DDA tails' L, Vds and finger width
+xpd pd pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 $ pbias unit, 10 uA at tt, at the DDA tails' L, Vds and finger width
 xcp pbias vdd cap_cmim w=20u l=20u $ 0.6 pF
 
 * vrst replica of a preamp half: a load finger with a 4 uA bleed (x), 0.2 V
