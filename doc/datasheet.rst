@@ -29,13 +29,13 @@ Block      Function
 ========== ==============================================================================
 reset_sw   one PMOS a node (the kit's minimum, 0.15 um by 0.13 um, nwell at vrst), closed in the carrier's low phase while rst_sense is high
 preamp     NMOS pair of 30 um by 0.4 um matched to the node, diode loads, PMOS bleed, gain 4.3
-dda_in     main and feedback PMOS pairs of 60 um and a degenerated 40 um trim pair, the DDA's three inputs
+dda_in     main and feedback PMOS pairs of 60 um on 80 uA tails and a degenerated 40 um trim pair, the DDA's three inputs; o1 loads at L 6 um
 dda_out    class-A second stage, Miller compensation, output CMFB to vcmo
-dda_fb     rppd divider (beta 1/25) and the dc path: integrator on 23 pF and injector, the 10 kHz high-pass
-trim_dac   6-bit binary current steering with a half-LSB rounding source, commutated by the carrier
+dda_fb     rppd divider (beta 1/25.4) and the dc path: integrator on 25.8 pF and a weak-inversion injector, the 10 kHz high-pass
+trim_dac   6-bit binary current steering with a half-LSB rounding source, commutated by the carrier, full scale from the carrier's sampled high level
 demod      transmission-gate quad, opened whole while hold is high; 2 x 400 kOhm and 3.8 pF to the filter output
 comparator two gain stages ahead of a StrongARM and an SR latch
-bias       mirrors for the amplifiers, replicas for vrst and vcmi, a divider for vcmo
+bias       nbias mirror, a constant-gm pbias generator for the DDA and the dc path, replicas for vrst and vcmi, a divider for vcmo
 ========== ==============================================================================
 
 The preamp and dda_in form the core, drawn from the kit's SG13_dev PCells by
@@ -71,6 +71,72 @@ holds the bleed reference's drain at the tail's level, so both follow the
 supply alike. The preamp's gain reads 4.06, 4.20 and 3.84 and its output pole
 122, 126 and 116 MHz at tt, ss_cold and ff_hot, from hand runs of the ac bench's
 deck with the core extracted, probed at the preamp's outputs; no row holds them.
+
+Whole range
+-----------
+
+The channel holds its rows from 1.08 to 1.32 V and from -20 to 85 C, with the
+process and the passives at either extreme. Three quantities move most over
+that range, and each is now tied to a ratio.
+
+**The DAC's span.** The DAC's voltage at the DDA's third input cancels a number
+of fF equal to that voltage over the signal that one fF makes, and the sensor's
+signal is proportional to the carrier's amplitude. The DAC's full scale is
+therefore taken from the carrier: an rppd divider takes 16/27 of the carrier on
+the channel's car pin, a PMOS switch samples it onto 1 pF while the carrier is
+high (closing 80 ns after the rising edge, once the divider's tap has settled),
+and the reference amplifier forces the held level across a 19-segment rppd
+reference that matches the DAC's loads. The span in fF is then a ratio of rppd
+resistors and of the preamp's and DDA's gains; the divider loads car with 1.5 uA.
+The first cut's reference, the Vgs of a long NMOS in strong inversion, moved
+1.29 times over the corners and crossings and carried most of the span's spread.
+A bandgap on the kit's HBTs would hold the DAC's volts, not its fF, against a
+carrier whose amplitude moved, and it needs a start-up of its own, so the
+carrier was taken. A sample settles in a few carrier periods and carries no
+1 MHz ripple; the reference is within 0.1 % of its final value 19 to 24 us
+after the supply ramp, inside the search's five wait frames. While the carrier
+is held low the hold has no drive, so a bench that holds the carrier at dc holds
+it high.
+
+**The DDA's gm.** pbias comes from a PMOS beta multiplier on an rppd resistor
+(K = 8, 2.5 uA, in weak inversion, with a start-up), so the weak-inversion gm of
+the DDA's pairs and of the dc path's transconductors follows 1/R of the same
+rppd that degenerates the trim pair and the injector. The trim pair's share of
+the DAC's span, the gain loop's crossing and the high-pass corner then hold over
+temperature, where a fixed current lost about 30 % of gm from -20 to 85 C. The
+unit current is 10.0 uA at tt, 7.3 uA at ss_cold and 13.7 uA at ff_hot. The
+replicas that set vrst and vcmi stay on a line mirrored from ibias, because they
+copy the preamp, whose tail and bleed are nbias units. The DDA's tails are at
+L 1 um with four times the first cut's W/L, for their 0.13 to 0.28 V of Vds at
+1.08 V, and the pbias unit's drain is held at the tails' level by a cascode of
+DDA pair fingers on vcmi, so every tail carries its mirror's current within
+3.2 %.
+
+**The gain loop.** The o1 loads are at L 6 um and the first stage's
+common-mode sense is 800 kOhm, and the main and feedback tails carry 80 uA, so
+the gain loop's T at 1 MHz is 10.16 at ss 1.08 V 85 C, its lowest point.
+
+The high-pass corner follows R and C alone under the constant-gm bias, 1.58
+times from ss 1.08 V 85 C with wcs passives to ff 1.32 V -20 C with bcs
+passives, and the 25.8 pF integrators centre it in the plan's 8 to 13 kHz.
+
+Short-bench figures over the range on commit 4ac9fd4, from ``signoff sim signoff/kadsense.toml
+BENCH --corner C [--at ...]`` with the core extracted (the tails' currents and
+the pair's Vds from the headroom bench's schematic operating point, which the
+capacitance-only extraction shares):
+
+========================== ======= ======= ======= ========== ========== =========== ======= =======
+Figure                     tt      ss_cold ff_hot  ss 1.08 V  ff 1.08 V  ff 1.32 V   tt, wcs tt, bcs
+                                                   85 C       85 C       -20 C
+========================== ======= ======= ======= ========== ========== =========== ======= =======
+gain (dB)                  40.00   40.28   39.47   39.22      39.04      40.23       40.07   39.91
+high-pass corner (kHz)     10.05   8.35    12.20   8.01       11.89      12.68       8.37    12.31
+DAC span (fF)              2.773   2.704   2.876   2.866      2.979      2.775       2.711   2.850
+gain loop T at 1 MHz       13.83   12.12   14.91   10.16      11.35      17.67       12.84   14.90
+pm_gain (deg)              52.7    55.0    50.5    58.9       55.6       47.8        54.5    50.8
+least tail / mirror        0.981   0.976   0.985   0.975      0.975      0.986       0.983   0.978
+preamp pair Vds (V)        0.188   0.193   0.175   0.164      0.159      0.183       0.203   0.172
+========================== ======= ======= ======= ========== ========== =========== ======= =======
 
 Layout
 ------

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work started, a second set of cases was read
 from the plan later, and the plan's changes after the first landing were reviewed
-again (rows 18 to 21), as was the matched input pair (rows 22 to 26). This table keeps every finding, what was done about it and
+again (rows 18 to 21), as were the matched input pair (rows 22 to 26) and the
+whole range of supply and temperature (rows 27 to 31). This table keeps every finding, what was done about it and
 which test or run in this project covers it. Severity is the reviewers' own.
 
 .. list-table::
@@ -237,3 +238,50 @@ which test or run in this project covers it. Severity is the reviewers' own.
        tail's level, so both see the same Vds at every supply.
      - row gain at every corner; make crossings records the gain at 1.08 V
        and 1.32 V
+   * - 27
+     - The DDA tails' Vds is Vgs(load) less Vsg(pair), about 0.18 V at
+       ss_cold, which their own W/L cannot change; four times the W/L meets
+       the 50 mV margin only just.
+     - serious
+     - Tails at L 1 um and four times the W/L, in the unit's 8 um fingers.
+       A cascode of DDA pair fingers on vcmi holds the pbias unit's drain where
+       the tails' sources are, so the mirror ratio holds at the tails' Vds.
+     - rows tail_main, tail_fb, tail_trim_p and tail_trim_n at ss_cold and
+       ss 1.08 V 85 C (headroom bench)
+   * - 28
+     - On a constant-gm pbias the vrst and vcmi replicas move with it and the
+       preamp pair's Vds falls to about 0.12 V at ff_hot.
+     - serious
+     - The replicas stay on a PMOS line mirrored from ibias; only vcmi's
+       allowance for the injector's returned current follows pbias, through a
+       replica of the injector's tails.
+     - rows preamp_vds at every corner and preamp_vds_ff_low; rows gain and
+       gain_ff_low
+   * - 29
+     - A 2/gm of a tenth of the injector's degeneration needs more current than
+       vcmi can sink.
+     - serious
+     - The tenth is dropped. Under the constant-gm pbias the weak-inversion
+       injector's 2/gm follows R, so the corner follows R and C, centred at
+       10.1 kHz with 25.8 pF integrators and the injector's tails saturated.
+     - rows highpass, highpass_window and highpass_ff_cold
+   * - 30
+     - T0 of about 20 is too low for the worst crossing: T of 10 at 1 MHz
+       needs T0 of 18 there.
+     - moderate
+     - o1 loads at L 6 um and an 800 kOhm common-mode sense raised T0 only to
+       16.8 at ss 1.08 V 85 C, because the kit's NMOS output conductance
+       hardly falls with L at the loads' Vds; the tails went to 80 uA for the
+       loop's crossing, and T reads 10.16 there. T0 of 18 stays open.
+     - rows t_gain_1m, t_gain_ss_hot and t_gain_ff_low; stretch row
+       t0_gain_ss_hot; signoff/pending
+   * - 31
+     - Tails and o1 loads in narrow fingers take the extracted core from 164 to
+       about 234 devices, 15 to 21 % more CPU a whole-channel run.
+     - moderate
+     - The o1 loads are in 12 um fingers. The tails went to 16 um fingers
+       first, which left the preamp's NMOS loads beyond the latch-up tie
+       spacing; they are in 8 um fingers, 22 devices more than the first
+       matched core.
+     - .ci/run's printed CPU and wall time
+

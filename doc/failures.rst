@@ -469,8 +469,11 @@ Trim pair                                             ss_cold tt      ff_hot  ra
 ===================================================== ======= ======= ======= =====
 
 Less degeneration makes the trim pair track the main pair better but barely
-moves the ratio, because the preamp's gain, a weak-inversion pair over
-strong-inversion loads, carries most of the spread. The built trim pair reads
+moves the ratio. This note first named the preamp's gain as the cause; it is not.
+The DAC's reference, the Vgs of a 0.3u/15u NMOS at 1 uA, is in strong inversion
+and read 0.722 V at tt, 0.633 V at ff 1.32 V -20 C and 0.818 V at ss 1.08 V
+85 C, a 1.29 times spread, against 1.13 for the preamp's gain and 1.17 for the
+trim pair's share. The fix is in "Whole range" below. The built trim pair reads
 2.69, 2.88 and 3.23 fF with the core extracted, so trim_span_pos and
 trim_span_neg hold with 0.09 fF to spare at ss_cold, and ff_hot's span stays
 above the plan's 3.1 fF. It is listed in signoff/pending as span_window.
@@ -552,4 +555,96 @@ moves with the load on the machine. make mismatch-null then found one sample
 (null_pos at tt, sample 1) that stopped at 238.5 us with "timestep too small" on
 node ibias at reltol 1e-3; a copy of its deck at 3e-4 ran to the end in 661 s.
 The null decks' tolerance is listed in signoff/pending as mismatch_sample.
+
+Whole range
+-----------
+make crossings missed the DAC span and the high-pass corner at ff 1.32 V -20 C
+and the gain loop's T at 1.08 V 85 C (above). Each was traced and mended on the
+short benches, with the core extracted, at tt, ss_cold, ff_hot, the three
+crossings of the supply and temperature ranges and tt with the passives at wcs
+and bcs.
+
+* The DAC's full scale now follows the carrier's high level: 16/27 of car is
+  sampled onto 1 pF while the carrier is high and forced across a 19-segment
+  rppd reference, so the span is a ratio of the sensor's carrier and rppd
+  ratios. The span's ends moved from 1.29 apart to 1.10 (2.70 to 2.98 fF).
+* pbias is a constant-gm beta multiplier on rppd, so the DDA pairs' and the dc
+  path's weak-inversion gm follows 1/R. Its unit, the tails and the dc path's
+  tails are at L 1 um.
+* The o1 loads went to L 6 um and the common-mode sense to 800 kOhm. The kit's
+  NMOS output conductance barely falls with L at the loads' Vds (20 uS at
+  L 2 um, 15 uS at L 6 um, 82 uA, single-device runs), so T0 rose only from
+  about 12 to 16.8 at ss 1.08 V 85 C. The tails went from 60 to 80 uA for the
+  gain loop's crossing, and T at 1 MHz reads 10.16 there.
+* The integrators went to 25.8 pF. Under the constant-gm bias the corner
+  follows R and C alone, 1.58 times from ss 1.08 V 85 C (wcs) to
+  ff 1.32 V -20 C (bcs), so it is centred at 10.1 kHz and reads 8.0 to
+  12.7 kHz.
+
+T at 1 MHz at ss 1.08 V 85 C, and the plan's T0 of 18, over the attempts
+(``signoff sim signoff/kadsense.toml stab --corner ss_cold --at temp=85``, core
+extracted, the last two with the constant-gm pbias):
+
+=================================================== ======= ===== ==============
+Attempt                                             T 1 MHz T0    pm_gain, least
+=================================================== ======= ===== ==============
+60 uA tails, o1 loads at L 2 um, 200 kOhm sense     7.94    12.7  57 deg
+60 uA tails, o1 loads at L 6 um, 800 kOhm sense     9.68    16.4  52 deg
+70 uA tails                                         9.96    17.4  49 deg
+80 uA tails (built)                                 10.16   16.8  47.8 deg
+=================================================== ======= ===== ==============
+
+The least pm_gain is at ff 1.32 V -20 C, where the gain loop crosses highest, so
+more current or less Miller capacitance would trade the last degrees of phase
+margin for T. T0 of 18 stays listed in signoff/pending.
+
+Mirror error at the tails' Vds
+------------------------------
+With the tails at L 1 um the headroom bench read each tail 8 to 11 % short of
+its mirror at tt and ss_cold: the pbias diode stands at its Vsg, about 0.55 V,
+and the tails at 0.13 to 0.3 V. A cascode of DDA pair fingers on vcmi now holds
+the unit's drain where the tails' sources are, and the unit is drawn in the
+tails' 8 um fingers (the kit's PMOS threshold rises with finger width), which
+brought every tail within 3.2 % (headroom bench, every corner and crossing).
+
+Tails in wide fingers against latch-up spacing
+----------------------------------------------
+The tails were first drawn in 16 um fingers so that the extracted device count
+would not grow. The upper row then grew by 8 um, and the preamp's NMOS loads,
+which sit in that row, ended 23 um from the guard ring: KLayout's LU.b (20 um to
+a pSD-PWell tie) failed. The tails are now in 8 um fingers, which adds 22
+devices to the extracted core.
+
+Operating point with a sampled reference
+----------------------------------------
+The DAC's hold node reaches the circuit only through the sample switch. At
+ss_cold the operating point of the trim and headroom benches then failed in
+gmin and source stepping, and the fallback transient operating point left the
+preamp's output at vdd. A transmission gate in place of the switch did not help;
+a short did. The channel's configuration now gives ngspice rshunt = 1e12 (1 TOhm
+from every node to ground), with which source stepping finishes; at tt the ac,
+stab, trim, noise, outcm, drift and headroom figures read the same to four
+digits with and without it.
+
+Carrier excitation through the DAC's reference
+----------------------------------------------
+With the sensor's carrier also feeding the channel's car port, the .ac
+excitation reached the DAC's full scale through the sampled reference, and the
+ac bench's low-frequency peak rose from 0.9 to 2.4 dB. The small-signal benches
+and the model bench's block deck now give the channel's car port a source of its
+own, held at 1.2 V with no ac.
+
+Peak below the carrier
+----------------------
+The ac bench reads a peak of 0.8 to 0.9 dB near 40 to 60 kHz at every corner.
+It comes from the dc path's loop: the 1 MOhm and 2 pF ripple filter ahead of the
+injector puts a pole near 80 kHz into a loop that crosses near 10 kHz, so
+above the crossing the loop's phase passes -120 degrees while its magnitude is
+still about 0.2, and 1 + T falls to about 0.92 (by hand). On the tree before
+the integrators grew, a quarter of the filter capacitor lowered the peak from
+0.91 to 0.26 dB at tt, but raised the dc path's return ratio at 1 MHz, which
+is carrier ripple reaching the injector, from 0.0087 to 0.016, and moved the
+corner from 11.0 to 12.3 kHz (ac and stab benches, schematic). The peak stays: it lies far below
+the 1 MHz carrier, where it raises only disturbances of the DDA's own output
+near dc, never the demodulated signal.
 

@@ -34,6 +34,8 @@ BENCHES = {
     "demod": "filter",
     "comparator": "comparator",
     "input-referred noise": "noise",
+    "tails and preamp pair's Vds": "headroom",
+    "pbias start-up": "startup",
 }
 
 CROSSINGS = [

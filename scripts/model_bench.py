@@ -142,15 +142,16 @@ def at_frequency(freq, value, target):
 def ac_figures(freq, gain, node, imbalance):
     """Gain at 1 MHz (dB), midband gain with its sign, bandwidth, high-pass and node step."""
     magnitude = [abs(value) for value in gain]
-    peak = max(magnitude)
     g1 = at_frequency(freq, magnitude, 1e6)
     sign = 1.0 if at_frequency(freq, [value.real for value in gain], 1e6) > 0 else -1.0
     node_1m = at_frequency(freq, [abs(value) for value in node], 1e6)
     return {
         "gain_db": 20 * math.log10(g1),
         "gain_1m": sign * g1,
-        "bw_mhz": crossing(freq, magnitude, peak / math.sqrt(2), rising=False, last=True) / 1e6,
-        "hp_khz": crossing(freq, magnitude, peak / math.sqrt(2), rising=True) / 1e3,
+        # both corners against the 1 MHz gain, as bench/ac.sp reads them, so that
+        # the dc path's peak near 50 kHz and the gain loop's near 20 MHz move neither
+        "bw_mhz": crossing(freq, magnitude, g1 / math.sqrt(2), rising=False, last=True) / 1e6,
+        "hp_khz": crossing(freq, magnitude, g1 / math.sqrt(2), rising=True) / 1e3,
         # the ac carriers differ by 2 V, the bench's square waves by 2.4 V peak to peak
         "knode_mv_per_ff": CARRIER * node_1m / imbalance * 1e3,
     }

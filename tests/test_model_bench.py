@@ -177,6 +177,19 @@ def test_ac_figures_band_pass():
     assert inverted["gain_1m"] < 0
 
 
+def test_ac_figures_read_corners_against_the_1mhz_gain_not_a_peak():
+    freq = numpy.logspace(2, 8, 601)
+    s = 2j * math.pi * freq
+    high, low = 2 * math.pi * 10e3, 2 * math.pi * 10e6
+    # a 6 dB resonance at 20 MHz above a flat band
+    w0, q = 2 * math.pi * 20e6, 2.0
+    peak = w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
+    gain = list(100 * (s / (s + high)) * peak)
+    found = bench.ac_figures(list(freq), gain, [complex(1.5e-3)] * len(freq), imbalance=1.0)
+    assert found["hp_khz"] == pytest.approx(10.0, rel=0.02)
+    assert found["bw_mhz"] > 25
+
+
 def test_edge_response_and_poles():
     tau, delay = 9e-9, 1e-9
     time = numpy.arange(0, 2e-6, 0.2e-9)
