@@ -160,8 +160,14 @@ def main(argv):
         print(f"sweep: {len(widths)} widths at {finger:g} um a finger, corners {', '.join(CORNERS)}, "
               f"schematic; design {design:g} um", flush=True)
         rows = []
+        failed = []
         for width in widths:
-            row = run_width(width, preamp_text, deck_text, cores)
+            try:
+                row = run_width(width, preamp_text, deck_text, cores)
+            except SweepError as error:
+                failed.append((width, str(error)))
+                print(f"sweep: {error}", file=sys.stderr, flush=True)
+                continue
             row["width"] = width
             row["fingers"] = spicenet.fingers_for(width, finger)
             row["cin_ff"] = row["ctot_ff"] - EXTERNAL_FF
@@ -169,18 +175,36 @@ def main(argv):
             noise = ", ".join(f"{row['vn_nv'][corner]:.2f}" for corner in CORNERS)
             print(f"w = {width:g} um: Ctot {row['ctot_ff']:.0f} fF, input {row['cin_ff']:.0f} fF, "
                   f"{noise} nV/rtHz, {row['cn_af']:.5f} aF/rtHz", flush=True)
+        if not any(row["width"] == design for row in rows):
+            raise SweepError(f"the design's width {design:g} um gave no figures")
         best = select(rows)
     except (SweepError, spicenet.NetlistError, OSError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
 
     at_design = next(row for row in rows if row["width"] == design)
-    write_table(rows, design, finger, best)
+    write_table(rows, design, finger, best, failed)
     plot(rows, design, best)
     print(f"sweep: least capacitance noise within {LIMIT_NV:g} nV/rtHz at {best['width']:g} um; "
           f"design {design:g} um, {100 * (at_design['cn_af'] / best['cn_af'] - 1):+.1f} %")
     print(f"sweep: wrote {DOC} and {PLOT}")
+    if failed:
+        print(f"sweep: {len(failed)} of {len(widths)} widths gave no figures; they are listed in {DOC}",
+              file=sys.stderr)
+        return 1
     return 0
+
+
+def failure_lines(failed):
+    """The record's lines for widths whose runs gave no figures."""
+    if not failed:
+        return []
+    lines = paragraph(f"{len(failed)} width{'s' if len(failed) > 1 else ''} gave no figures and "
+                      f"{'are' if len(failed) > 1 else 'is'} left out of the table, the rule and the plot:")
+    for width, message in failed:
+        lines += textwrap.wrap(f"* {width:g} um: {message}", 84, subsequent_indent="  ",
+                               break_on_hyphens=False)
+    return lines + [""]
 
 
 def verdicts(rows, design, best):
@@ -205,7 +229,7 @@ def paragraph(text):
     return textwrap.wrap(text, 84, break_on_hyphens=False) + [""]
 
 
-def write_table(rows, design, finger, best):
+def write_table(rows, design, finger, best, failed=()):
     at = next(row for row in rows if row["width"] == design)
     first, second = verdicts(rows, design, best)
     gate = at["cgs_ff"] + at["cgd_ff"]
@@ -249,6 +273,9 @@ def write_table(rows, design, finger, best):
         "",
         f"Noise columns in nV/rtHz. \"over\" marks a width above {LIMIT_NV:g} nV/rtHz at some corner.",
         "",
+    ]
+    lines += failure_lines(failed)
+    lines += [
         "Gate capacitance at the design's width",
         "--------------------------------------",
         "",

@@ -98,3 +98,13 @@ def test_deck_fills_the_input_device(monkeypatch, tmp_path):
     assert sweep.deck(template, PREAMP) == "@n.x1.xcore.xpre.xm1.nsg13_lv_nmos[cgs] v(x1.xcore.b) v(x1.xcore.xpre.tail) v(sp)"
     with pytest.raises(sweep.SweepError, match="PAIR_GATE"):
         sweep.deck("@PAIR_DEVICE PAIR_DRAIN PAIR_SOURCE", PREAMP)
+
+
+def test_failed_widths_are_listed_and_none_is_silent():
+    assert sweep.failure_lines([]) == []
+    lines = sweep.failure_lines([(15.0, "width 15 um, ss_cold: the run printed ctot_ff = '', not a number")])
+    text = "\n".join(lines)
+    assert "1 width gave no figures" in text
+    assert "* 15 um: width 15 um, ss_cold" in text
+    two = "\n".join(sweep.failure_lines([(15.0, "a"), (80.0, "b")]))
+    assert "2 widths gave no figures" in two and "* 80 um: b" in two
