@@ -26,7 +26,7 @@ SOURCE = {
 }
 TRANSISTORS = "transistors, core extracted"
 # benches without the core
-SCHEMATIC = {"filter", "comparator", "drift"}
+SCHEMATIC = {"filter", "comparator", "drift", "headroom", "startup"}
 
 
 class TableError(Exception):
@@ -84,11 +84,23 @@ def figure_text(values):
     return f"{min(values):.4g} .. {max(values):.4g}"
 
 
+def at_points(wheres):
+    """The at keys of a corner's runs: "" for none, "at temp=-20" for one, a count for more."""
+    points = sorted({" ".join(where.split(",")[0].split()[1:]) for where in wheres} - {""})
+    if not points:
+        return ""
+    if len(points) == 1:
+        return f"at {points[0]}"
+    keys = sorted({item.split("=")[0] for point in points for item in point.split()})
+    return f"over {len(points)} points of {', '.join(keys)}"
+
+
 def cells(row, measured):
     """The figure at each corner; a row with samples gives its statistic at its corner."""
     out = []
     for corner in CORNERS:
-        hits = [values for where, values in measured.items() if where.split(",")[0] == corner]
+        wheres = [where for where in measured if where.split(",")[0].split()[0] == corner]
+        hits = [measured[where] for where in wheres]
         if not hits:
             # mismatch samples run at the typical corner unless the row names others
             wanted = row.get("corners") or (["tt"] if row.get("samples") else None)
@@ -98,6 +110,9 @@ def cells(row, measured):
         text = figure_text(values)
         if row.get("samples"):
             text += f" ({row.get('statistic', 'all')}, {row['samples']} samples)"
+        points = at_points(wheres)
+        if points:
+            text += f" {points}"
         out.append(text)
     return out
 

@@ -54,3 +54,17 @@ def test_readme_without_markers_fails(tmp_path):
     values.write_text("row,where,value\ngain,tt,40.1\n")
     assert datasheet_table.main(["datasheet_table.py", str(values), "run", str(tmp_path / "r.rst"),
                                  "--readme", str(readme)]) == 2
+
+
+def test_rows_at_crossings_name_their_points(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value\nspan,ff_hot temp=-20,2.775\n"
+                    "tail,ss_cold temp=-20,1.005\ntail,ss_cold temp=85,1.003\n"
+                    "start,tt temp=-20 vdd=1.08,1.0\nstart,tt temp=85 vdd=1.32,0.98\n")
+    values = datasheet_table.read_values(str(path))
+    span = {"name": "span", "figure": "trim.span_pos_ff", "corners": ["ff_hot"]}
+    assert datasheet_table.cells(span, values["span"]) == ["", "", "2.775 at temp=-20"]
+    tail = {"name": "tail", "figure": "headroom.tail_main", "corners": ["ss_cold"]}
+    assert datasheet_table.cells(tail, values["tail"]) == ["", "1.003 .. 1.005 over 2 points of temp", ""]
+    start = {"name": "start", "figure": "startup.startup_ratio"}
+    assert datasheet_table.cells(start, values["start"])[0] == "0.98 .. 1 over 2 points of temp, vdd"
