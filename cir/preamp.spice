@@ -1,7 +1,7 @@
 * preamp: sense-node preamplifier, gain 4.3
 .subckt preamp sp sn pre_p pre_n vrst nbias vdd vss
 
-* input pair within 2 % of the least capacitance-referred noise (make sweep, 20 um);
+* input pair within 3 % of the least capacitance-referred noise (make sweep, 20 um);
 * the wider pair keeps offset and the dc path's range. About 57 uA a side.
 xm1 pre_n sp tail vss sg13_lv_nmos w=30u l=0.4u ng=6 $ 5 um fingers, as the sweep
 xm2 pre_p sn tail vss sg13_lv_nmos w=30u l=0.4u ng=6 $ matched to xm1

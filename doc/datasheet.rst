@@ -58,8 +58,9 @@ capacitance (Cgs plus Cgd at the operating point, tt) and, with the Miller term
 of its drain swinging 4 times the gate, 132 fF of input capacitance, so the node
 holds 272 fF on the schematic. make sweep (doc/input_sweep.rst, schematic) puts
 the least capacitance-referred noise within the 16 nV/rtHz limit at 20 um; the
-curve is flat from 15 to 30 um, and the 30 um pair's capacitance noise is 2.0 %
-above the least. The wider pair is kept for its offset and 1/f noise, and
+curve is flat from 20 to 30 um, and the 30 um pair's capacitance noise is 2.7 %
+above the least (the 15 um runs gave no figures at ss_cold on the whole-range
+circuit, and the record lists them). The wider pair is kept for its offset and 1/f noise, and
 because the dc path's range needs 20 um or more.
 
 The preamp's gain is a ratio of the pair's gm to the loads' gm. The denser pair
@@ -156,11 +157,13 @@ The rails are Metal1 and Metal2 in parallel, 4 um wide (14.6 mOhm per um at the
 kit's highest sheet resistances, 135 and 103 mOhm/sq), with their pins at the
 left end where the supply enters, and every source is strapped to its rail.
 Signoff's extraction holds no resistance, so the drop is worked by hand. vdd
-carries 316 uA (loads 66, bleed pair 50, bleed reference 20, DDA tails 180) and
-vss 314 uA (preamp tail 114, bleed reference 20, o1 loads 180). Even with all of
-a rail's current drawn at its far end, 320 um from the pin (4.7 Ohm), the drop
-is 1.5 mV, and the longest strap (8.4 um to a preamp load finger, 16.5 uA) adds
-0.12 mV: under 2 mV to every device.
+carries 356 uA at tt (loads 66, bleed pair 50, bleed reference 20, DDA tails 220)
+and vss 354 uA (preamp tail 114, bleed reference 20, o1 loads 220). Even with all
+of a rail's current drawn at its far end, 342 um from the pin (5.0 Ohm), the drop
+is 1.8 mV, and the longest strap (8.4 um to a preamp load finger, 16.5 uA) adds
+0.12 mV: under 2 mV to every device at tt. At ff_hot the constant-gm tails carry
+about 37 % more, and the far-end bound on vdd reaches 2.2 mV; the tails draw
+along the rail rather than at its end, so the real drop is smaller.
 
 Pins
 ----
@@ -215,7 +218,7 @@ carrier                   1 MHz square wave   rail to rail, 5 ns edges, 200 Ohm 
 logic clock               2 MHz               carrier toggles 25 ns after each rising edge
 bias current              10 uA               into ibias
 sensor                    4 x 20 fF bridge    100 fF of interconnect on each sense node
-imbalance                 +-2.6 fF            the DAC spans +-2.88 fF at tt
+imbalance                 +-2.6 fF            the DAC spans +-2.77 fF at tt
 ========================= =================== =======================================
 
 Operation
@@ -350,35 +353,20 @@ Open items
 ----------
 
 signoff/pending lists what is not met, with its best figure; CI prints it. Every
-row of the specification is met at the sign-off corners. Two items of the plan
-stay open:
+row of the specification is met at the sign-off corners, and every row that
+make crossings missed on the matched pair (the DAC span and the high-pass corner
+at ff 1.32 V -20 C, the gain loop's T at 1.08 V 85 C) is mended and held by a
+row at its crossing. Two items stay open:
 
-=========== ================================================= ======================
-Item        Figure                                            Plan
-=========== ================================================= ======================
-span_window DAC span 2.69, 2.88 and 3.23 fF (trim bench)      2.6 to 3.1 fF
-dac_lag     DAC path 4.77 ns behind the sensor path (model)   0.013 fF of code shift
-=========== ================================================= ======================
+=============== ================================================= ======================
+Item            Figure                                            Plan
+=============== ================================================= ======================
+t0_gain         gain loop's dc return ratio 16.77 at ss 1.08 V    18
+                85 C (stab bench, fitted)
+mismatch_sample one of 32 make mismatch-null runs stopped on a    every run to the end
+                time step, before the whole-range changes
+=============== ================================================= ======================
 
-make crossings (doc/crossings.rst) ran each block's shortest bench and the noise
-bench at the crossings of the specification's ranges on this design, and three
-items missed there are listed as well:
-
-================= ============================================ ==================
-Item              Figure at the crossing                       Row
-================= ============================================ ==================
-crossing_highpass 15.35 kHz at ff 1.32 V -20 C                 highpass, 7 to 14
-crossing_span     2.48 fF at ff 1.32 V -20 C                   trim_span, 2.6
-crossing_t_gain   7.79 and 8.53 at ss and ff, 1.08 V 85 C      t_gain_1m, 10
-================= ============================================ ==================
-
-The cold crossing is the low end of the span's spread, and there the DDA's
-higher gain also raises the dc path's loop gain, which lifts the high-pass
-corner, as it did with the first cut's gain-loop attempts.
-
-The span's ends lie about 1.2 apart over the corners, because the preamp's gain
-and the main pair's gm both rise at the cold, slow corner; three trim-pair
-attempts are recorded in doc/failures.rst. The DAC's lag moves the code that the
-search finds, not the residual that it leaves. In make mismatch-null one of 32
-runs (null_pos at tt, sample 1) stopped on a time step at reltol 1e-3 and ran
-through at 3e-4; it is listed as mismatch_sample.
+T0 serves T at 1 MHz, which holds its rows at every corner and crossing (10.16
+at its lowest); the attempts are in doc/failures.rst. make mismatch-null was not
+run on the whole-range circuit.
