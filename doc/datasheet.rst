@@ -99,6 +99,21 @@ after the supply ramp, inside the search's five wait frames. While the carrier
 is held low the hold has no drive, so a bench that holds the carrier at dc holds
 it high.
 
+The trim bench now reads the span from a 5 us transient under the bench's
+square-wave carrier (code 63, then code 0, each averaged over the settled parts
+of a high and a low half-period) instead of from operating points with the
+carrier held at 1.2 V or 0 V, which a sampled reference cannot follow. On the
+first cut's DAC, whose reference needs no carrier, both decks read the same
+span to 0.0006 fF (``signoff sim`` of the old and the new deck on a copy of the
+tree with the first cut's trim_dac and channel):
+
+========== ======= ======= =======
+Deck       tt      ss_cold ff_hot
+========== ======= ======= =======
+.op, old   2.9206  2.9311  3.0238
+transient  2.9200  2.9305  3.0234
+========== ======= ======= =======
+
 **The DDA's gm.** pbias comes from a PMOS beta multiplier on an rppd resistor
 (K = 8, 2.5 uA, in weak inversion, with a start-up), so the weak-inversion gm of
 the DDA's pairs and of the dc path's transconductors follows 1/R of the same
