@@ -163,9 +163,10 @@ Every pair (input, loads, bleed, main, feedback, trim and the o1 loads) is drawn
 ABBA between dummies. sp and sn run on the two lowest tracks straight over the
 input pair and change tracks at its centre, so both see the same neighbours; the
 other differential tracks lie between vss shields over equal spans. The
-extraction puts 6.92 and 6.84 fF on sp and sn; the halves of fb, dac and tdp/tdn
-still differ by 0.5 to 0.7 fF, because the gate contacts of the outer quarters
-of an ABBA row face drains and those of the inner quarters face each other. One guard
+extraction puts 6.82 and 6.74 fF on sp and sn. In the extraction of the matched
+pair's first core the halves of fb, dac and tdp/tdn differed by 0.5 to 0.7 fF,
+because the gate contacts of the outer quarters of an ABBA row face drains and
+those of the inner quarters face each other; that has not been measured again. One guard
 ring with two rows of contacts is strapped to the vss rail at five points.
 
 The rails are Metal1 and Metal2 in parallel, 4 um wide (14.6 mOhm per um at the
@@ -278,9 +279,9 @@ and gates nothing.
 .. include:: results.rst
 
 The drawn core alone (signoff/core.toml, from its extraction, the same CI run)
-reads an input-referred noise at 1 MHz of 9.73, 8.63 and 11.29 nV/rtHz at tt,
+reads an input-referred noise at 1 MHz of 9.48, 8.55 and 10.80 nV/rtHz at tt,
 ss_cold and ff_hot against its row core_noise of 15, with DRC clean and LVS
-matched. Its extraction puts 6.92 fF of wiring on sp and 6.84 fF on sn. Both
+matched. Its extraction puts 6.82 fF of wiring on sp and 6.74 fF on sn. Both
 configurations ended SIGNOFF PASS in that run.
 
 The noise figures are estimates from ngspice's .noise analysis of the channel at
@@ -300,22 +301,26 @@ also lists 1, 10 and 100 kHz), beside the plan's budget:
 ============================== ========= ========= ======= ==============
 Group                          nV/rtHz   % power   1/f %   Budget nV/rtHz
 ============================== ========= ========= ======= ==============
-input pair                     5.80      29.9      58      9.4 (5 and 8)
-preamp loads and bleed         2.93      7.6       24      6
-DDA (dda_in, dda_out)          4.72      19.8      29      6
-divider and dc path (dda_fb)   5.25      24.5      4       5
-DAC (trim_dac)                 2.25      4.5       0       4
-bias                           1.99      3.5       13      ..
-bench return (1 GOhm)          3.37      10.1      0       ..
+input pair                     5.80      26.6      58      9.4 (5 and 8)
+preamp loads and bleed         2.93      6.8       24      6
+DDA (dda_in, dda_out)          4.23      14.2      29      6
+divider and dc path (dda_fb)   5.84      27.0      5       5
+DAC (trim_dac)                 1.94      3.0       0       4
+bias                           4.13      13.5      8       ..
+bench return (1 GOhm)          3.37      9.0       0       ..
 preamp tail and other          0.08      0.0       ..      ..
-total                          10.61     100.0     ..      14.2
+total                          11.25     100.0     ..      14.2
 ============================== ========= ========= ======= ==============
 
-Only the divider and dc path sit above their share, by 0.25 nV/rtHz. The bench's
-1 GOhm dc return, which stands in for the periodic reset, is a tenth of the power
-at 1 MHz and makes the rise of the curve below it: 90 % of the power at 1 kHz
-(2.8 uV/rtHz of 3.0) and 88 % at 10 kHz, as its 4 fA/rtHz into the node's
-capacitance predicts. The rest of the channel makes about 0.12 uV/rtHz at 10 kHz.
+The divider and dc path sit 0.84 nV/rtHz above their share; they read
+5.25 nV/rtHz before the whole-range changes, which widened the injector's input
+devices fivefold. The bias group, which now holds the constant-gm generator,
+rose from 1.99 nV/rtHz; the plan gives bias no share, and the total stays
+within the budget's 14.2 nV/rtHz. Which devices of the two groups carry the
+rise was not broken down. The bench's 1 GOhm dc return, which stands in for the
+periodic reset, is a tenth of the power at 1 MHz and makes the rise of the curve
+below it: 90 % of the power at 1 kHz (2.8 uV/rtHz of 3.0) and 89 % at 10 kHz, as
+its 4 fA/rtHz into the node's capacitance predicts.
 
 Curves
 ------
@@ -344,8 +349,8 @@ the transistors' step as the mean over frames 7 and 8, after the step in frame
 5, of the difference of the two runs' filter outputs, in which the start-up
 cancels. The model starts settled; its step is its mean over frames 7 and 8 less
 its mean over frames 3 and 4. In the CI run the transistors' step read
-79.39 mV and the model's 78.68 mV (0.89 %), and the shape of the two
-steps over the frames after it differed by 0.76 % rms of the step. With the
+81.57 mV and the model's 81.08 mV (0.60 %), and the shape of the two
+steps over the frames after it differed by 0.58 % rms of the step. With the
 120 um pair a run of the model bench at tt saw the run without the step fall by
 0.57 mV from frames 3 and 4 to frames 7 and 8, so the difference read a step of
 35.80 mV where the run with the step less its own baseline read 35.23 mV.

@@ -281,7 +281,7 @@ which test or run in this project covers it. Severity is the reviewers' own.
      - moderate
      - The o1 loads are in 12 um fingers. The tails went to 16 um fingers
        first, which left the preamp's NMOS loads beyond the latch-up tie
-       spacing; they are in 8 um fingers, 22 devices more than the first
-       matched core.
+       spacing; they are in 8 um fingers, 26 fingers more than the first
+       matched core (195 devices in the extraction).
      - .ci/run's printed CPU and wall time
 

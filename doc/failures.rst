@@ -612,8 +612,8 @@ Tails in wide fingers against latch-up spacing
 The tails were first drawn in 16 um fingers so that the extracted device count
 would not grow. The upper row then grew by 8 um, and the preamp's NMOS loads,
 which sit in that row, ended 23 um from the guard ring: KLayout's LU.b (20 um to
-a pSD-PWell tie) failed. The tails are now in 8 um fingers, which adds 22
-devices to the extracted core.
+a pSD-PWell tie) failed. The tails are now in 8 um fingers, which adds 26
+tail fingers to the first matched core; the extraction holds 195 devices.
 
 Operating point with a sampled reference
 ----------------------------------------
