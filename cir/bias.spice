@@ -18,7 +18,7 @@ xcpl pl vdd cap_cmim w=20u l=20u $ 0.6 pF
 * current goes as T / R: about +18 % at 85 C and -15 % at -20 C against 27 C.
 xg1 pg pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 $ 5 um fingers, weak inversion at 2.5 uA
 xg2 ng pg gs gs sg13_lv_pmos w=640u l=1u ng=128 $ K = 8, well on its source
-xgr gs vdd vss rppd w=0.5u l=58.4u $ about 26 kOhm, sets 2.5 uA
+xgr gs vdd vss rppd w=0.5u l=58.4u $ about 30 kOhm, sets 2.5 uA
 xg3 ng ng vss vss sg13_lv_nmos w=1u l=4u $ mirror diode, long L
 xg4 pg ng vss vss sg13_lv_nmos w=1u l=4u $ matched to xg3
 
