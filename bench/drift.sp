@@ -25,6 +25,10 @@ xcarb car_b car_p vdd 0 sg13g2_inv_1
 xrstb rst_b rst_sense car_b vdd 0 sg13g2_nand2_1
 xsw sp sn vrst rst_b vdd 0 reset_sw
 
+* The channel's 1 TOhm rshunt would draw 0.76 pA from each sense node against the
+* bench's 1 pA of leakage; this deck needs no help to its operating point.
+.options rshunt=1e30
+
 .tran 2n 24.6u
 .control
 run

@@ -64,7 +64,7 @@ xrdl chs chr vss rppd w=0.5u l=432u $ closing delay, 224 kOhm
 xcdl chr vss cap_cmim w=18u l=18u $ closing delay, 0.5 pF
 xsnd shb chs chr vdd vss sg13g2_nand2_1 $ sample enable, low while both are high
 xssp tap shb vh vdd sg13_lv_pmos w=1u l=0.13u $ sample switch; an NMOS gate at 1.08 V would not pass 0.7 V
-xchd vh vss cap_cmim w=26u l=26u $ hold, 1 pF, 150 ns from the divider
+xchd vh vss cap_cmim w=26u l=26u $ hold, 1 pF, 195 ns from the divider's tap
 
 * OTA forcing vref across rref. Full scale is (126/40) x vref x rload / rref, with
 * rload two unit segments in parallel and rref 19 in series (about +-58 mV), so the

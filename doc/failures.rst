@@ -623,8 +623,13 @@ gmin and source stepping, and the fallback transient operating point left the
 preamp's output at vdd. A transmission gate in place of the switch did not help;
 a short did. The channel's configuration now gives ngspice rshunt = 1e12 (1 TOhm
 from every node to ground), with which source stepping finishes; at tt the ac,
-stab, trim, noise, outcm, drift and headroom figures read the same to four
-digits with and without it.
+stab, trim, noise, outcm and headroom figures read the same to four digits with
+and without it. The drift figure did not: at the sense nodes' 0.6 to 0.8 V the
+shunt draws 0.6 to 0.8 pA against the bench's 1 pA of leakage, and drift at
+ff_hot read -0.089 mV with it against -0.028 mV without. The drift deck now turns
+the shunt off (.options rshunt=1e30), which its operating point does not need. A
+shunt of 1e13 did not let the headroom bench's operating point finish at
+ss_cold.
 
 Carrier excitation through the DAC's reference
 ----------------------------------------------
