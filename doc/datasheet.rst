@@ -376,7 +376,7 @@ signoff/pending lists what is not met, with its best figure; CI prints it. Every
 row of the specification is met at the sign-off corners, and every row that
 make crossings missed on the matched pair (the DAC span and the high-pass corner
 at ff 1.32 V -20 C, the gain loop's T at 1.08 V 85 C) is mended and held by a
-row at its crossing. Two items stay open:
+row at its crossing. Four items stay open:
 
 =============== ================================================= ======================
 Item            Figure                                            Plan
@@ -385,6 +385,10 @@ t0_gain         gain loop's dc return ratio 16.77 at ss 1.08 V    18
                 85 C (stab bench, fitted)
 mismatch_sample one of 32 make mismatch-null runs stopped on a    every run to the end
                 time step, before the whole-range changes
+sweep_point     make sweep's 15 um width found no operating       every width run
+                point at ss_cold
+rail_drop       hand bound on the core's vdd drop 2.2 mV at       2 mV to each device
+                ff_hot, all current at the rail's far end
 =============== ================================================= ======================
 
 T0 serves T at 1 MHz, which holds its rows at every corner and crossing (10.16

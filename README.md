@@ -104,8 +104,9 @@ specification are met: the residual within 0.038 fF at ss_cold, and the model's
 capacitance noise floor 0.00151 aF/rtHz against 0.003. The project's stretch row
 on the gain loop's dc return ratio reads 16.77 at ss 1.08 V 85 C against the
 plan's 18. signoff/pending lists what is not met: that ratio, one mismatch
-sample of an earlier make mismatch-null whose run stopped on a time step, and
-one width of make sweep that found no operating point. The core alone
+sample of an earlier make mismatch-null whose run stopped on a time step, one
+width of make sweep that found no operating point, and the core's hand bound on
+the vdd rail drop, 2.2 mV at ff_hot against the plan's 2 mV. The core alone
 (signoff/core.toml) reads an input-referred noise of 9.48, 8.55 and
 10.80 nV/rtHz at tt, ss_cold and ff_hot from its extraction, against 15, with
 6.82 and 6.74 fF of wiring on sp and sn.
