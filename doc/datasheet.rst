@@ -77,8 +77,9 @@ Whole range
 -----------
 
 The channel holds its rows from 1.08 to 1.32 V and from -20 to 85 C, with the
-process and the passives at either extreme. Three quantities move most over
-that range, and each is now tied to a ratio.
+search run at that condition and with the process and the passives at either
+extreme. Three quantities move most over that range, and each is now tied to a
+ratio.
 
 **The DAC's span.** The DAC's voltage at the DDA's third input cancels a number
 of fF equal to that voltage over the signal that one fF makes, and the sensor's
@@ -256,7 +257,12 @@ last period of the third frame and reads the latched result half a period later.
 While search is high a half-LSB source in the DAC pulls every decision half an
 LSB low, so the code lands within half an LSB of the imbalance. The search takes
 23 frames and the code stands 184.75 us after reset; search then falls and done
-rises.
+rises. The search runs once after rst_n rises, so the residual rows hold at the
+temperature and supply of that search. The code cancels a number of fF that
+follows the preamp's and the DDA's gains (the DAC span in the Whole range
+table), so at tt a code found for 2 fF at 27 C and 1.2 V and then held at 85 C
+and 1.08 V leaves a residual beyond the specification's 0.1 fF. To trim at a new
+condition, pull rst_n low and release it.
 
 .. image:: null_pos_tt.png
 

@@ -284,4 +284,10 @@ which test or run in this project covers it. Severity is the reviewers' own.
        spacing; they are in 8 um fingers, 26 fingers more than the first
        matched core (195 devices in the extraction).
      - .ci/run's printed CPU and wall time
-
+   * - 32
+     - A code held from 27 C, 1.2 V to 85 C, 1.08 V leaves over 0.1 fF, and the
+       documents gave no condition.
+     - not rated
+     - Datasheet and README state that the residual rows hold at the search's
+       condition.
+     - no bench holds a code

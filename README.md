@@ -112,9 +112,11 @@ the vdd rail drop, 2.2 mV at ff_hot against the plan's 2 mV. The core alone
 6.82 and 6.74 fF of wiring on sp and sn.
 
 The channel holds its rows over the specification's whole range of supply and
-temperature, not only at the three sign-off corners. The DAC takes its full
-scale from the carrier's sampled high level, so its span in fF is a ratio of the
-sensor's carrier and of rppd resistors, and pbias comes from a constant-gm
+temperature, not only at the three sign-off corners, with the search run at the
+condition where the rows are read: the code is found once after rst_n rises, and
+a code held from one temperature and supply to another can leave a residual
+beyond 0.1 fF. The DAC takes its full scale from the carrier's sampled high
+level, so its span in fF is a ratio of the sensor's carrier and of rppd resistors, and pbias comes from a constant-gm
 generator on rppd, so the DDA's weak-inversion gm follows 1/R. The rows that
 make crossings missed before (the DAC span and the high-pass corner at
 ff 1.32 V -20 C, the gain loop's T at 1.08 V 85 C) are rows at their crossings
