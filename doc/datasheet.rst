@@ -382,7 +382,7 @@ signoff/pending lists what is not met, with its best figure; CI prints it. Every
 row of the specification is met at the sign-off corners, and every row that
 make crossings missed on the matched pair (the DAC span and the high-pass corner
 at ff 1.32 V -20 C, the gain loop's T at 1.08 V 85 C) is mended and held by a
-row at its crossing. Four items stay open:
+row at its crossing. Five items stay open:
 
 =============== ================================================= ======================
 Item            Figure                                            Plan
@@ -395,6 +395,8 @@ sweep_point     make sweep's 15 um width found no operating       every width ru
                 point at ss_cold
 rail_drop       hand bound on the core's vdd drop 2.2 mV at       2 mV to each device
                 ff_hot, all current at the rail's far end
+ci_time         .ci/run of 0608a11 on a clean clone, 1846 s of    30 minutes
+                wall time
 =============== ================================================= ======================
 
 T0 serves T at 1 MHz, which holds its rows at every corner and crossing (10.16

@@ -285,9 +285,8 @@ which test or run in this project covers it. Severity is the reviewers' own.
        matched core (195 devices in the extraction).
      - .ci/run's printed CPU and wall time
    * - 32
-     - A code held from 27 C, 1.2 V to 85 C, 1.08 V leaves over 0.1 fF, and the
-       documents gave no condition.
+     - At tt, a code found for 2 fF at 27 C, 1.2 V and held at 85 C, 1.08 V
+       leaves over 0.1 fF; the documents gave no condition.
      - not rated
-     - Datasheet and README state that the residual rows hold at the search's
-       condition.
+     - Datasheet and README: the residual rows hold at the search's condition.
      - no bench holds a code

@@ -95,8 +95,8 @@ Figures of the .ci/run of commit 692e814 on a clean clone (signoff run signoff/k
 | dac_lag: model parameter: the DAC path's lag behind the sensor path at 1 fF | <= 1 | ns | 0.2309 | .. | .. | model |
 <!-- end of results -->
 
-Both configurations end SIGNOFF PASS: every locked row is met at every corner
-it names, and the planted faults (a divider slip caught by the gain row, a
+Both configurations end SIGNOFF PASS: every locked row is met at every corner it
+names, and the planted faults (a divider slip caught by the gain row, a
 filter-resistor slip caught by the model bench's filter row, a search that ends
 a bit early caught by the logic bench, and the feedback pair's drains crossed in
 the core's layout, caught by its LVS) are all caught. The stretch rows of the
@@ -106,25 +106,27 @@ on the gain loop's dc return ratio reads 16.77 at ss 1.08 V 85 C against the
 plan's 18. signoff/pending lists what is not met: that ratio, one mismatch
 sample of an earlier make mismatch-null whose run stopped on a time step, one
 width of make sweep that found no operating point, and the core's hand bound on
-the vdd rail drop, 2.2 mV at ff_hot against the plan's 2 mV. The core alone
-(signoff/core.toml) reads an input-referred noise of 9.48, 8.55 and
-10.80 nV/rtHz at tt, ss_cold and ff_hot from its extraction, against 15, with
-6.82 and 6.74 fF of wiring on sp and sn.
+the vdd rail drop, 2.2 mV at ff_hot against the plan's 2 mV, and CI's wall time,
+1846 s in the .ci/run of 0608a11 against the specification's aim of 30 minutes.
+The core alone (signoff/core.toml) reads an input-referred noise of 9.48, 8.55
+and 10.80 nV/rtHz at tt, ss_cold and ff_hot from its extraction, against 15,
+with 6.82 and 6.74 fF of wiring on sp and sn.
 
 The channel holds its rows over the specification's whole range of supply and
 temperature, not only at the three sign-off corners, with the search run at the
 condition where the rows are read: the code is found once after rst_n rises, and
 a code held from one temperature and supply to another can leave a residual
 beyond 0.1 fF. The DAC takes its full scale from the carrier's sampled high
-level, so its span in fF is a ratio of the sensor's carrier and of rppd resistors, and pbias comes from a constant-gm
-generator on rppd, so the DDA's weak-inversion gm follows 1/R. The rows that
-make crossings missed before (the DAC span and the high-pass corner at
-ff 1.32 V -20 C, the gain loop's T at 1.08 V 85 C) are rows at their crossings
-now, beside the plan's windows for the span (2.6 to 3.1 fF), the high-pass
-corner (8 to 13 kHz) and the gain (0.5 dB inside its row), the tails' currents
-against their mirrors, the preamp pair's Vds and the generator's start-up from a
-supply ramp. doc/crossings.rst (``make crossings``) holds every row at the
-crossings and at tt with the passives at wcs and bcs.
+level, so its span in fF is a ratio of the sensor's carrier and of rppd
+resistors, and pbias comes from a constant-gm generator on rppd, so the DDA's
+weak-inversion gm follows 1/R. The rows that make crossings missed before (the
+DAC span and the high-pass corner at ff 1.32 V -20 C, the gain loop's T at 1.08
+V 85 C) are rows at their crossings now, beside the plan's windows for the span
+(2.6 to 3.1 fF), the high-pass corner (8 to 13 kHz) and the gain (0.5 dB inside
+its row), the tails' currents against their mirrors, the preamp pair's Vds and
+the generator's start-up from a supply ramp. doc/crossings.rst (``make
+crossings``) holds every row at the crossings and at tt with the passives at wcs
+and bcs.
 
 The input pair is 30 um wide: its gate capacitance of 68 fF, or 132 fF with the
 Miller term, matches the 145 fF of sensor and interconnect on each node as the
