@@ -395,8 +395,8 @@ sweep_point     make sweep's 15 um width found no operating       every width ru
                 point at ss_cold
 rail_drop       hand bound on the core's vdd drop 2.2 mV at       2 mV to each device
                 ff_hot, all current at the rail's far end
-ci_time         .ci/run of 0608a11 on a clean clone, 1846 s of    30 minutes
-                wall time
+ci_time         .ci/run on a clean clone, 1846 s of wall time     30 minutes
+                (0608a11) and 1693 s (fa93fe5)
 =============== ================================================= ======================
 
 T0 serves T at 1 MHz, which holds its rows at every corner and crossing (10.16

@@ -107,7 +107,8 @@ plan's 18. signoff/pending lists what is not met: that ratio, one mismatch
 sample of an earlier make mismatch-null whose run stopped on a time step, one
 width of make sweep that found no operating point, and the core's hand bound on
 the vdd rail drop, 2.2 mV at ff_hot against the plan's 2 mV, and CI's wall time,
-1846 s in the .ci/run of 0608a11 against the specification's aim of 30 minutes.
+1846 s in the .ci/run of 0608a11 and 1693 s in that of fa93fe5 against the
+specification's aim of 30 minutes.
 The core alone (signoff/core.toml) reads an input-referred noise of 9.48, 8.55
 and 10.80 nV/rtHz at tt, ss_cold and ff_hot from its extraction, against 15,
 with 6.82 and 6.74 fF of wiring on sp and sn.
